@@ -18,14 +18,15 @@ from .errors import KitError
 
 # Every rule the generator draws with. rules_probe.py confirms each of these on the deck.
 USED = (
-    "Act.a", "Act.b",                      # Activ width, space
+    "Act.a", "Act.b", "Act.d",             # Activ width, space, area
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",    # GatPoly width, space, end cap over Activ, space to Activ
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",  # Cont size, space, Activ/GatPoly enclosure, spacings
-    "M1.a", "M1.b",                        # Metal1 width, space
+    "M1.a", "M1.b", "M1.c1", "M1.e",       # Metal1 width, space, end cap over Cont, space beside a wide line
     "V1.a", "V1.b", "V1.c1",               # Via1 size, space, Metal1 end-cap enclosure
     "M2.a", "M2.b", "M2.c1",               # Metal2 width, space, end-cap enclosure of Via1
     "NW.a", "NW.b1", "NW.c", "NW.d", "NW.e", "NW.f",  # NWell width, space to other nets, enclosures and spacings
     "pSD.c", "pSD.c1", "pSD.d",            # pSD enclosure of P+Activ in NWell and PWell, space to N+Activ
+    "pSD.i", "pSD.j",                      # pSD enclosure of a PFET gate, space to an NFET gate
 )
 
 

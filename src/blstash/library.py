@@ -1,0 +1,41 @@
+"""The cells the library offers now, and building their views into a folder."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import template, views
+from .cells import iso
+from .errors import BlstashError
+
+# name -> cell family module (each has NAME, netlist(), layout())
+CELLS = {iso.NAME: iso}
+
+
+def unknown(name: str) -> BlstashError:
+    return BlstashError(f"unknown cell {name!r}; the cells that exist: {', '.join(sorted(CELLS))}")
+
+
+def build_cell(name: str, out: Path) -> dict[str, Path]:
+    """Write out/gds/NAME.gds, out/lef/NAME.lef, out/cells/NAME.spice and NAME.v."""
+    from . import schematic
+    if name not in CELLS:
+        raise unknown(name)
+    mod = CELLS[name]
+    nl = mod.netlist()
+    paths = {k: out / k / f"{name}.{ext}" for k, ext in
+             (("gds", "gds"), ("lef", "lef"), ("cells", "spice"))}
+    paths["verilog"] = out / "cells" / f"{name}.v"
+    for p in paths.values():
+        p.parent.mkdir(parents=True, exist_ok=True)
+    mod.layout().write_gds(paths["gds"])
+    paths["lef"].write_text(views.lef(paths["gds"], nl))
+    paths["cells"].write_text(schematic.spice(nl))
+    paths["verilog"].write_text(views.verilog(nl))
+    return paths
+
+
+def write_site(out: Path) -> Path:
+    p = out / "lef" / f"{template.SITE_NAME}.lef"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(template.site_lef())
+    return p
