@@ -1,9 +1,11 @@
 # blstash: the words users type.
 #   make setup           .venv (Python 3.12) with the pinned packages, by uv
 #   make rules-probe     the kit's KLayout deck confirms every rule value the generator uses
-#   make build           every cell's GDS and LEF into build/
+#   make build           every cell's GDS, LEF, SPICE and Verilog into build/
+#   make views           build, then copy the views that are committed (lef/, cells/)
 #   make drc lvs pex     signoff's checks of the drawn cells (signoff runs them; nothing here parses)
-#   make check           the tests
+#   make test            pytest alone
+#   make check           the test command: pytest, the rules probe, a fresh build, the whole signoff run
 #   make signoff         the whole sign-off run
 # Python 3.12: pyenv's build on this machine kind; PY312=... names another.
 PY312   ?= /root/.pyenv/versions/3.12.1/bin/python3.12
@@ -19,7 +21,7 @@ GDSFACTORY  := gdsfactory==9.51.0
 IHP_GF      := ihp-gdsfactory==2.0.1
 IMPORTS     := numpy==2.3.5 networkx==3.6.1 z3-solver==4.15.4.0 pytest==9.0.2
 
-.PHONY: setup build rules-probe drc lvs pex check signoff clean
+.PHONY: setup build views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -37,6 +39,10 @@ $(VENV)/.done: pyproject.toml Makefile
 build: setup
 	$(VENV)/bin/blstash build --all --out build/
 
+views: build
+	cp build/lef/*.lef lef/
+	cp build/cells/*.spice build/cells/*.v cells/
+
 rules-probe: setup
 	$(VENV)/bin/blstash rules --probe --out build/rules
 
@@ -49,8 +55,20 @@ lvs:
 pex:
 	signoff run $(CONFIG) --only pex
 
-check: setup
+test: setup
 	$(PY) -m pytest -q tests
+
+# each step's wall time is appended to $(TIMES) (docs/ci-budget.md)
+TIMES ?= build/check-times.txt
+timed = t0=$$(date +%s); $(2); rc=$$?; echo "$(1) $$(( $$(date +%s) - t0 )) s" | tee -a $(TIMES); exit $$rc
+
+check: setup
+	@mkdir -p build
+	@$(call timed,pytest,$(MAKE) --no-print-directory test)
+	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)
+	@rm -rf build/gds build/lef build/cells
+	@$(call timed,build,$(MAKE) --no-print-directory build)
+	@$(call timed,signoff,signoff run $(CONFIG))
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,0 +1,75 @@
+# blstash
+
+blstash generates double-height power-gating and retention standard cells for the IHP
+SG13G2 kit (sg13_lv devices, 1.2 V). Their storage is an interlocked C-element "balloon"
+that recovers by itself from upsets of several nodes at once. The plan is in the
+project's architecture page and its design review (the team's shared documents); the
+balloon follows "Designs of Two Quadruple-Node-Upset Self-Recoverable Latches for Highly
+Robust Computing in Harsh Radiation Environments" (Yan et al., IEEE TAES 2023).
+
+Every cell sits on the site `bl_site` (0.48 x 7.56 um, two kit rows): VSS on both outer
+Metal1 rails, the switched supply VDDV on the shared centre rail, the always-on supply
+VDDR on a Metal2 stripe at x = 0.48 um. Always-on PMOS sit in VDDR NWell islands kept
+2.10 um (NW.b1 plus the farthest NWell overhang of a kit cell) from the cell's sides.
+
+## Built today
+
+| cell | function | supplies | area |
+|---|---|---|---|
+| bl_iso_and_x1 | Y = A & !ISO (clamps Y to 0 while ISO = 1) | VDDR, VSS (VDDV rail passes) | 47.17 um2 |
+
+Everything else of the plan (switches, retention latches and flip-flops, the oracle, the
+upset and characterisation engines, the routed block) is listed in `signoff/pending`
+with the reason it is open.
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module at
+`$PYTHON_EXE`, Magic, Netgen, ngspice, Python 3.12 and `signoff` (below).
+
+Build every cell (GDS, LEF, SPICE, Verilog into `build/`):
+
+    make setup && make build
+
+Run the tests (pytest, the kit-deck probe of every rule value, a fresh build, the whole
+sign-off run):
+
+    make setup && make check
+
+`make setup` makes `.venv` (Python 3.12) and installs, with uv, gdsfactory 9.51.0,
+ihp-gdsfactory 2.0.1 without its dependencies, and the packages blstash imports (numpy,
+networkx, z3-solver, pytest), all pinned in the Makefile.
+
+## Use
+
+    blstash build bl_iso_and_x1 --out build/      # one cell
+    blstash build --all && make drc lvs pex       # every cell, then signoff's drawn checks
+    blstash rules                                 # the kit rule values the generator draws with
+    blstash rules --probe                         # the kit's DRC deck confirms each of them
+    python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"
+
+A name the library does not have is an error that lists the cells that exist (exit 2).
+The Python API returns gdsfactory Components; a value the library does not offer raises
+ValueError naming the allowed values, and a cell of the plan that is not built yet raises
+`blstash.api.NotBuilt`.
+
+## Sign-off
+
+blstash needs the `signoff` command (on this machine kind's image) to sign off its
+cells: `signoff run signoff/blstash.toml` runs the kit's DRC, abutment with kit cells,
+LVS, extraction, LEF, originality and the model and specification checks.
+`signoff/blstash.toml` includes the locked `signoff/blstash.limits.toml`, the
+specification's part. Only a run whose last line is **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means every failing item stands in `signoff/pending` with its reason, and is
+not a sign-off.
+
+## Layout of the repository
+
+    src/blstash/     the generator: tech.py (kit layers), rules.py (kit rule values),
+                     rules_probe.py, template.py, leaves/, cells/ (one file per family),
+                     schematic.py, views.py, library.py, api.py, cli.py
+    cells/           committed SPICE and Verilog views, written by the generator
+    lef/             committed LEF views and the site LEF, written by the generator
+    signoff/         the sign-off configuration, the locked limits and the open list
+    tests/           pytest; tests/cases/ holds inputs the project wrote
+    docs/            review table, datasheet, CI budget
