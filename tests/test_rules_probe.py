@@ -249,11 +249,13 @@ def test_python_exe_unset_is_a_kit_error(tmp_path, monkeypatch):
 
 # --- one run of the kit's deck ------------------------------------------------------------
 
-def test_kit_deck_confirms_rules_and_catches_a_wrong_probe(tmp_path):
+def test_kit_deck_confirms_rules_and_catches_a_wrong_probe(tmp_path, monkeypatch):
     """NW.b1 (main deck, nets) and M2.c1 (extra-rules deck) drawn right are confirmed;
-    Cnt.f's past probe drawn at the value instead of past it must fail."""
+    Cnt.f's past probe drawn at the value instead of past it must fail. The out folder is
+    given relative, as `make rules-probe` gives it (the deck runs in another folder)."""
     assert os.environ.get("PYTHON_EXE"), "PYTHON_EXE must name the Python for the kit's run_drc.py"
-    result = rp.run_probe(tmp_path, ["NW.b1", "M2.c1", "Cnt.f"], jobs=2, steps={"Cnt.f": 0})
+    monkeypatch.chdir(tmp_path)
+    result = rp.run_probe(Path("out"), ["NW.b1", "M2.c1", "Cnt.f"], jobs=2, steps={"Cnt.f": 0})
     assert result.problem is None, result.problem
     assert not result.unattributed
     by = {r.rule: r for r in result.results}

@@ -532,6 +532,7 @@ def run_deck(gds: Path, top: str, run_dir: Path, jobs: int = 1) -> DeckRun:
     completion line and the merged database exists."""
     if jobs < 1:
         raise ProbeError(f"jobs must be at least 1, not {jobs}")
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     cmd = [kit_python(), str(run_drc_script()), f"--path={gds}", f"--run_dir={run_dir}",
            f"--topcell={top}", "--no_density", "--mp=1", f"--density_thr={jobs}"]
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -740,7 +741,8 @@ def run_probe(out_dir: Path, rules: Iterable[str] = rules.USED, jobs: int = 1,
     """Build the sheet in out_dir, run the kit's deck over it once, judge every rule, and
     write the report (rules_probe.txt and .json) beside them."""
     names = list(rules)
-    out_dir = Path(out_dir)
+    # absolute: the deck runs with its run folder as working directory
+    out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     sheet = build_sheet(out_dir / SHEET, names, steps)
