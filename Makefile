@@ -14,27 +14,30 @@ PY      := $(VENV)/bin/python
 UV      := $(VENV)/bin/uv
 CONFIG  := signoff/blstash.toml
 
-# Pinned: the issue names gdsfactory ~=9.51.0 and ihp-gdsfactory 2.0.1 (without its
-# dependencies); the rest are what the package imports.
+# Pinned: requirements.in names gdsfactory 9.51.0 and what the package imports;
+# requirements.lock pins them with everything they pull in. ihp-gdsfactory 2.0.1 comes
+# without its dependencies.
 UV_PIN      := uv==0.9.30
-GDSFACTORY  := gdsfactory==9.51.0
 IHP_GF      := ihp-gdsfactory==2.0.1
-IMPORTS     := numpy==2.3.5 networkx==3.6.1 z3-solver==4.15.4.0 pytest==9.0.2
 
-.PHONY: setup build views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock build views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
-$(VENV)/.done: pyproject.toml Makefile
+$(VENV)/.done: pyproject.toml requirements.lock Makefile
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(UV_PIN)
-	$(UV) pip install --python $(PY) $(GDSFACTORY) $(IMPORTS)
+	$(UV) pip install --python $(PY) -r requirements.lock
 	$(UV) pip install --python $(PY) --no-deps $(IHP_GF)
 	# the package itself from src/, with no build backend fetched from a registry
 	echo "$(CURDIR)/src" > $$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/blstash-src.pth
 	printf '#!%s\nfrom blstash.cli import main\nraise SystemExit(main())\n' "$(CURDIR)/$(PY)" > $(VENV)/bin/blstash
 	chmod +x $(VENV)/bin/blstash
 	touch $@
+
+# renew the pins after a change of requirements.in
+lock: $(VENV)/.done
+	$(UV) pip compile --python-version 3.12 --custom-compile-command "make lock" requirements.in -o requirements.lock
 
 build: setup
 	$(VENV)/bin/blstash build --all --out build/

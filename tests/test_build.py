@@ -112,4 +112,4 @@ def test_committed_views_equal_a_fresh_build(tmp_path):
         assert committed == built, f"{pattern}: committed {sorted(map(str, committed))}, built {sorted(map(str, built))}"
         for rel in sorted(committed):
             assert (REPO / rel).read_bytes() == (tmp_path / rel).read_bytes(), \
-                f"{rel} differs from what `blstash build --all` writes now"
+                f"{rel} differs from what `blstash build --all` writes now: run `make views`"

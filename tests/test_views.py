@@ -186,8 +186,6 @@ def test_lef_accounts_for_all_metal(built, gds):
     assert _lef_covers_all_metal((built / "lef" / f"{CELL}.lef").read_text(), ly, top) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: views.lef drops metal labelled with a net "
-                   "that is not a port (neither PIN nor OBS)")
 def test_lef_keeps_metal_of_an_internal_label_as_obs(tmp_path):
     w, h, rail = _tiny_frame()
     cell = "bl_tiny"
@@ -218,8 +216,6 @@ def test_lef_without_outline_raises(tmp_path, gds):
         views.lef(tmp_path / "nooutline.gds", iso.netlist())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: views.lef, with no prBoundary layer in the "
-                   "GDS, reads the outline from layer index 0 (find_layer None) and writes a LEF")
 def test_lef_without_outline_layer_raises_whatever_layer_comes_first(tmp_path):
     w, h, rail = _tiny_frame()
     cell = "bl_tiny"
@@ -244,7 +240,7 @@ def test_lef_of_a_garbled_file_raises(tmp_path):
     bad = tmp_path / "garbled.gds"
     bad.write_text("this is not a GDS stream\n")
     # klayout's own reader error names the file; either way no LEF text comes back
-    with pytest.raises((BlstashError, RuntimeError), match="garbled.gds"):
+    with pytest.raises(BlstashError, match="garbled.gds"):
         views.lef(bad, iso.netlist())
 
 

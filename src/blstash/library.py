@@ -35,7 +35,8 @@ def build_cell(name: str, out: Path) -> dict[str, Path]:
 
 
 def write_site(out: Path) -> Path:
+    text = template.site_lef()       # reads the kit first: nothing is written if it fails
     p = out / "lef" / f"{template.SITE_NAME}.lef"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(template.site_lef())
+    p.write_text(text)
     return p

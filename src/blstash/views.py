@@ -34,13 +34,19 @@ def lef(gds: Path, nl: Netlist) -> str:
     import klayout.db as kdb
 
     ly = kdb.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise BlstashError(f"{gds}: cannot read the GDS ({e})") from None
     if abs(ly.dbu - 0.001) > 1e-12:
         raise BlstashError(f"{gds}: database unit {ly.dbu}, expected 0.001 um")
     top = ly.cell(nl.cell)
     if top is None:
         raise BlstashError(f"{gds}: no cell {nl.cell}")
-    bnd = kdb.Region(top.begin_shapes_rec(ly.find_layer(*tech.boundary_layer()))).bbox()
+    # find_layer gives None for a layer the file lacks, which KLayout would take as the
+    # first layer of the file: test it before reading shapes from it
+    bli = ly.find_layer(*tech.boundary_layer())
+    bnd = kdb.Box() if bli is None else kdb.Region(top.begin_shapes_rec(bli)).bbox()
     if bnd.empty() or (bnd.left, bnd.bottom) != (0, 0):
         raise BlstashError(f"{gds}: outline missing or not at the origin")
     pins: dict[str, dict[str, list]] = {}
@@ -61,7 +67,7 @@ def lef(gds: Path, nl: Netlist) -> str:
             nets = {n for n, p in labels if poly.inside(kdb.Point(p.x, p.y))}
             if len(nets) > 1:
                 raise BlstashError(f"{gds}: {metal} shape carries labels {sorted(nets)}: a short")
-            if nets:
+            if nets & set(nl.ports):
                 net = nets.pop()
                 pins.setdefault(net, {}).setdefault(metal, []).extend(_rects(kdb.Region(poly)))
                 used.insert(poly)
