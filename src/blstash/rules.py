@@ -76,10 +76,7 @@ _DECK_VALUE = re.compile(r"""output\(\s*"([^"]+)"\s*,\s*"[^"]*=\s*([0-9.]+)"\s*\
 def parse_deck_values(path: Path) -> dict[str, float]:
     """{'M2.c1': 0.05, ...}: the values that the kit's extra-rules deck writes into its
     own rule messages ('... = 0.05'), for rules the JSON table does not carry."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise KitError(f"{path}: kit deck not found") from None
+    text = tech.read_kit_file(path)
     return {m[1]: float(m[2]) for m in _DECK_VALUE.finditer(text)}
 
 
@@ -112,10 +109,7 @@ def rule(name: str) -> float:
 
 def parse_grid(path: Path) -> float:
     """The drawing grid in um from the deck's off-grid rule ('GRID = 5.nm')."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise KitError(f"{path}: kit off-grid deck not found") from None
+    text = tech.read_kit_file(path)
     m = re.search(r"^\s*GRID\s*=\s*([0-9.]+)\.nm\b", text, re.M)
     if not m:
         raise KitError(f"{path}: no 'GRID = N.nm' line")

@@ -44,7 +44,8 @@ def stdcell_gds() -> Path:
     return kit_root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 
 
-def _read(path: Path) -> str:
+def read_kit_file(path: Path) -> str:
+    """A kit file's text, or a KitError naming it."""
     try:
         return path.read_text()
     except FileNotFoundError:
@@ -61,7 +62,7 @@ def parse_map(path: Path) -> dict[tuple[str, str], tuple[int, int]]:
     read as four fields with two integers is an error naming the file and line.
     """
     out: dict[tuple[str, str], tuple[int, int]] = {}
-    for no, raw in enumerate(_read(path).splitlines(), 1):
+    for no, raw in enumerate(read_kit_file(path).splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
@@ -95,7 +96,7 @@ _LYP = re.compile(r"<name>\s*([^<.]+)\.([^<]+?)\s*</name>\s*<source>\s*(\d+)/(\d
 
 def parse_lyp(path: Path) -> dict[tuple[str, str], tuple[int, int]]:
     """{(layer, purpose): (gds layer, datatype)} from KLayout's layer table."""
-    text = _read(path)
+    text = read_kit_file(path)
     out = {(m[1], m[2]): (int(m[3]), int(m[4])) for m in _LYP.finditer(text)}
     if not out:
         raise KitError(f"{path}: no '<name>LAYER.purpose</name><source>L/D</source>' entries")

@@ -26,10 +26,7 @@ STRIPE_W = 440        # design choice: the VDDR stripe as wide as a rail
 def core_site() -> tuple[int, int]:
     """(width, height) in nm of the kit's CoreSite, read from the kit's cell LEF."""
     lef = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    try:
-        text = lef.read_text()
-    except FileNotFoundError:
-        raise KitError(f"{lef}: kit LEF not found") from None
+    text = tech.read_kit_file(lef)
     m = re.search(r"SITE\s+CoreSite\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)
     if not m:
         raise KitError(f"{lef}: no 'SITE CoreSite ... SIZE W BY H'")
