@@ -16,7 +16,8 @@ Layout (lengths in nm, every one from a kit rule or a named choice below):
 """
 from __future__ import annotations
 
-from .. import template
+from .. import rules, template
+from ..errors import BlstashError
 from ..canvas import Canvas, grid_nm, nm
 from ..leaves.mos import contact_ys, mos_row, poly_contact, row_width
 from ..netlist import Mos, Netlist
@@ -81,7 +82,7 @@ def layout() -> Canvas:
     yp0 = iso_cy1 + cnt_e
     nmos = mos_row(cv, "n", ax0, yn0, W_N, ["VSS", "Y", "VSS"],
                    gate_ext=(yn0 - gat_c, yn0 + W_N + gat_c))
-    # gates are drawn as full lines below, so the rows get their own short gates first
+    # the PMOS row's own gates lie inside the two full gate lines drawn next
     pmos = mos_row(cv, "p", ax0, yp0, W_P, ["VDDR", None, "Y"])
     g_an, g_iso = nmos.gates
     # the ISO gate line joins both rows
@@ -94,7 +95,8 @@ def layout() -> Canvas:
     cv.rect("Metal1", nmos.cols[1][0], n_m1[0], nmos.cols[1][1], jog_y1)
     cv.rect("Metal1", nmos.cols[1][0], jog_y0, nmos.cols[2][1], jog_y1)
     p_m1 = pmos.m1_y
-    y_x1 = nmos.cols[2][1] + (pmos.activ[2] - pmos.cols[2][1]) + nm("Cnt.c")   # a wider pin
+    # design choice: the Y pin reaches Cnt.c past the PMOS Activ, room for a router's via
+    y_x1 = pmos.activ[2] + nm("Cnt.c")
     cv.pin("Y", "Metal1", nmos.cols[2][0], jog_y0, y_x1, p_m1[1])
     # ISO: contact between the rows, moved left off the Y column (Gat.b from the AN line)
     iso_cx0 = g_an[1] + gat_b + cnt_d
@@ -125,7 +127,8 @@ def layout() -> Canvas:
                   gate_ext=(uyp0 - gat_c, uyn1 + gat_c))
     # ntap under the strap, as tall upwards as Act.d's area needs
     tcy = (u_strap_y0 + u_strap_y1) // 2
-    tap_top = max(tcy + tap_half, tcy - tap_half + _ceil_grid(nm("Act.d") * 1000 / template.tap_h()))
+    act_d_nm2 = rules.rule("Act.d") * 1e6            # Act.d is an area (um2)
+    tap_top = max(tcy + tap_half, tcy - tap_half + _ceil_grid(act_d_nm2 / template.tap_h()))
     cv.rect("Activ", tap_x0, tcy - tap_half, tap_x1, tap_top)
     tcx = (tap_x0 + tap_x1) // 2
     cv.rect("Cont", tcx - cnt_a // 2, tcy - cnt_a // 2, tcx + cnt_a // 2, tcy + cnt_a // 2)
@@ -150,7 +153,11 @@ def layout() -> Canvas:
     cv.pin("A", "Metal1", an_c[0], a_pin_y0, a_cx1, a_cy0 + cnt_a + m1e)
 
     # ---- the VDDR island ------------------------------------------------------------------
+    # the arithmetic above should keep these; a change of rule or width that breaks one
+    # is an error here, not a DRC surprise later
+    if yp0 - nw_c < yn0 + W_N + nw_d:
+        raise BlstashError(f"{NAME}: island closer than NW.d to the NOR2 NMOS")
+    if max(pmos.activ[2], upm.activ[2]) + nw_c > w - K:
+        raise BlstashError(f"{NAME}: a PMOS lies less than NW.c inside the island")
     cv.rect("NWell", K, yp0 - nw_c, w - K, uyp0 + W_P_INV + nw_c)
-    assert yp0 - nw_c >= yn0 + W_N + nw_d, "island too close to the NOR2 NMOS (NW.d)"
-    assert pmos.activ[2] + nw_c <= w - K and upm.activ[2] + nw_c <= w - K, "PMOS outside the island (NW.c)"
     return cv
