@@ -2,7 +2,7 @@
 #   make setup           .venv (Python 3.12) with the pinned packages, by uv
 #   make rules-probe     the kit's KLayout deck confirms every rule value the generator uses
 #   make build           every cell's GDS, LEF, SPICE and Verilog into build/
-#   make views           build, then copy the views that are committed (lef/, cells/)
+#   make views           build, then copy the views that are committed (lef/, spice/, verilog/)
 #   make drc lvs pex     signoff's checks of the drawn cells (signoff runs them; nothing here parses)
 #   make test            pytest alone
 #   make check           the test command: pytest, the rules probe, a fresh build, the whole signoff run
@@ -44,7 +44,8 @@ build: setup
 
 views: build
 	cp build/lef/*.lef lef/
-	cp build/cells/*.spice build/cells/*.v cells/
+	cp build/spice/*.spice spice/
+	cp build/verilog/*.v verilog/
 
 rules-probe: setup
 	$(VENV)/bin/blstash rules --probe --out build/rules
@@ -61,7 +62,7 @@ pex:
 test: setup
 	$(PY) -m pytest -q tests
 
-# each step's wall time is appended to $(TIMES) (docs/ci-budget.md)
+# each step's wall time is appended to $(TIMES) (doc/ci-budget.md)
 TIMES ?= build/check-times.txt
 timed = t0=$$(date +%s); $(2); rc=$$?; echo "$(1) $$(( $$(date +%s) - t0 )) s" | tee -a $(TIMES); exit $$rc
 
@@ -69,7 +70,7 @@ check: setup
 	@mkdir -p build
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)
-	@rm -rf build/gds build/lef build/cells
+	@rm -rf build/gds build/lef build/spice build/verilog
 	@$(call timed,build,$(MAKE) --no-print-directory build)
 	@$(call timed,signoff,signoff run $(CONFIG))
 

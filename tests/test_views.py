@@ -253,7 +253,7 @@ def _spice_um(v: str) -> float:
 
 def test_spice_devices_models_and_ports(built):
     nl = iso.netlist()
-    lines = (built / "cells" / f"{CELL}.spice").read_text().splitlines()
+    lines = (built / "spice" / f"{CELL}.spice").read_text().splitlines()
     sub = [l.split() for l in lines if l.startswith(".subckt")]
     assert sub == [[".subckt", CELL, *nl.ports]]
     assert lines.count(".ends") == 1
@@ -300,7 +300,7 @@ def _module(text: str) -> tuple[str, list[str], dict[str, set[str]]]:
 
 def test_verilog_ports_and_power_pin_guard(built):
     nl = iso.netlist()
-    text = (built / "cells" / f"{CELL}.v").read_text()
+    text = (built / "verilog" / f"{CELL}.v").read_text()
     signals = [p for p in nl.ports if p not in nl.supplies]
     name, ports, decls = _module(_preprocess(text, set()))
     assert (name, ports) == (CELL, signals)
@@ -350,7 +350,7 @@ def test_verilog_simulates_the_function(built, tmp_path, power_pins):
     sim = tmp_path / "tb.vvp"
     defs = ["-DUSE_POWER_PINS"] if power_pins else []
     r = subprocess.run([iverilog, "-g2005", *defs, "-o", str(sim), str(tb),
-                        str(built / "cells" / f"{CELL}.v")], capture_output=True, text=True, timeout=60)
+                        str(built / "verilog" / f"{CELL}.v")], capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stderr
     r = subprocess.run([vvp, "-n", str(sim)], capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stderr

@@ -16,20 +16,19 @@ def unknown(name: str) -> BlstashError:
 
 
 def build_cell(name: str, out: Path) -> dict[str, Path]:
-    """Write out/gds/NAME.gds, out/lef/NAME.lef, out/cells/NAME.spice and NAME.v."""
+    """Write out/gds/NAME.gds, out/lef/NAME.lef, out/spice/NAME.spice and out/verilog/NAME.v."""
     from . import schematic
     if name not in CELLS:
         raise unknown(name)
     mod = CELLS[name]
     nl = mod.netlist()
     paths = {k: out / k / f"{name}.{ext}" for k, ext in
-             (("gds", "gds"), ("lef", "lef"), ("cells", "spice"))}
-    paths["verilog"] = out / "cells" / f"{name}.v"
+             (("gds", "gds"), ("lef", "lef"), ("spice", "spice"), ("verilog", "v"))}
     for p in paths.values():
         p.parent.mkdir(parents=True, exist_ok=True)
     mod.layout().write_gds(paths["gds"])
     paths["lef"].write_text(views.lef(paths["gds"], nl))
-    paths["cells"].write_text(schematic.spice(nl))
+    paths["spice"].write_text(schematic.spice(nl))
     paths["verilog"].write_text(views.verilog(nl))
     return paths
 
