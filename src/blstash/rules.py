@@ -18,7 +18,7 @@ from .errors import KitError
 
 # Every rule the generator draws with. rules_probe.py confirms each of these on the deck.
 USED = (
-    "Act.a", "Act.b", "Act.d",             # Activ width, space, area
+    "Act.a", "Act.b", "Act.c", "Act.d",    # Activ width, space, source/drain extension past a gate, area
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",    # GatPoly width, space, end cap over Activ, space to Activ
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",  # Cont size, space, Activ/GatPoly enclosure, spacings
     "M1.a", "M1.b", "M1.c1", "M1.e",       # Metal1 width, space, end cap over Cont, space beside a wide line
@@ -110,9 +110,9 @@ def rule(name: str) -> float:
 def parse_grid(path: Path) -> float:
     """The drawing grid in um from the deck's off-grid rule ('GRID = 5.nm')."""
     text = tech.read_kit_file(path)
-    m = re.search(r"^\s*GRID\s*=\s*([0-9.]+)\.nm\b", text, re.M)
-    if not m:
-        raise KitError(f"{path}: no 'GRID = N.nm' line")
+    m = re.search(r"^\s*GRID\s*=\s*([0-9]+(?:\.[0-9]+)?)\.nm\b", text, re.M)
+    if not m or float(m[1]) <= 0:
+        raise KitError(f"{path}: no 'GRID = N.nm' line with a grid above zero")
     return float(m[1]) / 1000.0
 
 
@@ -132,7 +132,7 @@ def snap(x: float) -> float:
     return round(round(x / g) * g, 6)
 
 
-# --- the island keep-out (review R1) -------------------------------------------------
+# island keep-out
 
 def nwell_overhangs(gds: Path) -> dict[str, float]:
     """{cell: how far its NWell reaches past its outline's left or right side (um)} for
