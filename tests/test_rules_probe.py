@@ -1,8 +1,7 @@
-"""The rules probe sheet: its builder, the result-database reader, the verdicts, the runner's
-failure handling, and one run of the kit's own deck over a three-rule sheet."""
 from __future__ import annotations
 
 import os
+import time
 from pathlib import Path
 
 import pytest
@@ -24,7 +23,7 @@ def _slots() -> list[rp.Probe]:
     return out
 
 
-# --- the result database ------------------------------------------------------------------
+# the result database
 
 def test_lyrdb_markers_go_to_their_probes():
     rdb = rp.parse_lyrdb(CASES / "probe_markers.lyrdb.xml")
@@ -88,7 +87,7 @@ def test_lyrdb_unknown_value_kind_fails(tmp_path):
         rp.parse_lyrdb(p)
 
 
-# --- the verdicts -------------------------------------------------------------------------
+# the verdicts
 
 DECLARED = {"NW.c", "LU.a", "pSD.c"}
 
@@ -125,7 +124,7 @@ def test_result_with_a_failed_rule_or_a_stray_marker_is_not_ok(tmp_path):
     assert not rp.ProbeResult(tmp_path, tmp_path / "s.gds", [good], problem="crash").ok
 
 
-# --- the sheet ----------------------------------------------------------------------------
+# the sheet
 
 def test_every_used_rule_has_a_drawing():
     assert set(rules.USED) <= set(rp.DRAW)
@@ -182,7 +181,7 @@ def test_rule_without_drawing_fails(tmp_path):
         rp.build_sheet(tmp_path / "s.gds", ["Xyz.q"])
 
 
-# --- the runner's failures ----------------------------------------------------------------
+# the runner's failures
 
 def _fake_python(tmp_path: Path, body: str) -> str:
     exe = tmp_path / "fake-python"
@@ -241,13 +240,42 @@ def test_judging_a_finished_run(tmp_path, monkeypatch):
     assert "lies in no probe's slot" in result.report.read_text()
 
 
+def _ended(pid: int, seconds: float = 5.0) -> bool:
+    """The process is gone or only waits to be reaped."""
+    stat = Path(f"/proc/{pid}/stat")
+    deadline = time.monotonic() + seconds
+    while time.monotonic() < deadline:
+        try:
+            if stat.read_text().rsplit(")", 1)[1].split()[0] == "Z":
+                return True
+        except FileNotFoundError:
+            return True
+        time.sleep(0.05)
+    return False
+
+
+def test_hung_deck_is_killed_and_fails_every_rule(tmp_path, monkeypatch):
+    monkeypatch.setattr(rp, "DECK_TIMEOUT", 1.0)
+    child = tmp_path / "child.pid"
+    monkeypatch.setenv("PYTHON_EXE", _fake_python(tmp_path, f'sleep 60 & echo $! > "{child}"; wait'))
+    t0 = time.monotonic()
+    result = rp.run_probe(tmp_path / "out", ["Act.a", "NW.c"])
+    assert time.monotonic() - t0 < 30
+    assert not result.ok
+    assert "timed out" in result.problem and "1 s (DECK_TIMEOUT)" in result.problem
+    assert [r.ok for r in result.results] == [False, False]
+    assert "timed out" in result.report.read_text()
+    # the runner's own children go with it
+    assert _ended(int(child.read_text()))
+
+
 def test_python_exe_unset_is_a_kit_error(tmp_path, monkeypatch):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     with pytest.raises(KitError, match="PYTHON_EXE"):
         rp.run_probe(tmp_path, ["Act.a"])
 
 
-# --- one run of the kit's deck ------------------------------------------------------------
+# one run of the kit's deck
 
 def test_kit_deck_confirms_rules_and_catches_a_wrong_probe(tmp_path, monkeypatch):
     """NW.b1 (main deck, nets) and M2.c1 (extra-rules deck) drawn right are confirmed;

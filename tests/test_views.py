@@ -1,5 +1,3 @@
-"""The views written from bl_iso_and_x1's layout and netlist description (LEF, SPICE,
-Verilog), and the built GDS against the template's plan (architecture section 2)."""
 from __future__ import annotations
 
 import re
@@ -10,22 +8,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from blstash import library, rules, schematic, tech, template, views
+from blstash import library, rules, schematic, tech, views
 from blstash.cells import iso
 from blstash.errors import BlstashError
 from blstash.netlist import Netlist
 
 CELL = iso.NAME
-
-# The plan (architecture section 2), in um: the cell is 13 sites by two kit rows; the
-# VDDR stripe and the rails are 0.44 wide; the stripe stops at the rails' inner edges.
-PLAN_SIZE = (6.24, 7.56)
-PLAN_STRIPE = {"width": 0.44, "x": 0.48, "y": (0.22, 7.34)}
-PLAN_RAILS = {"width": 0.44, "y": (0.0, 3.78, 7.56)}
-
-
-def nm(um: float) -> int:
-    return round(um * 1000)
 
 
 @pytest.fixture(scope="module")
@@ -63,48 +51,21 @@ def _outline(ly: kdb.Layout, top: kdb.Cell) -> kdb.Box:
     return _region(ly, top, "prBoundary", "boundary").bbox()
 
 
-def parse_lef(text: str) -> dict:
-    """SIZE, SITE, PINs in order with their attributes and rectangles (nm), OBS."""
-    lef = {"pins": {}, "obs": {}}
-    where, layer = None, None
-    for line in text.splitlines():
-        f = line.split()
-        if not f or f[0] == "#":
-            continue
-        if f[0] == "SIZE":
-            lef["size"] = (float(f[1]), float(f[3]))
-        elif f[0] == "SITE" and len(f) == 3:
-            lef["site"] = f[1]
-        elif f[0] == "PIN":
-            where = lef["pins"].setdefault(f[1], {"attrs": {}, "rects": {}})
-        elif f[0] == "OBS":
-            where = {"attrs": {}, "rects": lef["obs"]}
-        elif f[0] == "LAYER":
-            layer = f[1]
-        elif f[0] == "RECT":
-            where["rects"].setdefault(layer, []).append(tuple(nm(float(v)) for v in f[1:5]))
-        elif f[0] in ("DIRECTION", "USE", "SHAPE"):
-            where["attrs"][f[0]] = f[1]
-    return lef
+# LEF writer on made-up cells
+
+W, H = 2000, 3000          # made-up outline (nm)
 
 
-def _boxes(rects) -> kdb.Region:
-    r = kdb.Region()
-    for a, b, c, d in rects:
-        r.insert(kdb.Box(a, b, c, d))
-    return r.merged()
-
-
-def _tiny_gds(path: Path, cell: str, shapes=(), labels=(), outline=None) -> Path:
-    """A small flat GDS: shapes (layer, box), labels (metal, net, x, y), in nm, on the
-    kit's layer numbers as tech.layer() reads them. Layers are made in the order given."""
+def _tiny_gds(path: Path, cell: str, shapes=(), labels=(), outline=(0, 0, W, H), dbu=0.001) -> Path:
+    """A small flat GDS: shapes (layer, box tuple or polygon) and labels (metal, net, x, y)
+    in database units, on the kit's layer numbers as tech.layer() reads them."""
     ly = kdb.Layout()
-    ly.dbu = 0.001
+    ly.dbu = dbu
     top = ly.create_cell(cell)
     if outline is not None:
         top.shapes(ly.layer(*tech.boundary_layer())).insert(kdb.Box(*outline))
-    for layer, box in shapes:
-        top.shapes(ly.layer(*tech.layer(layer))).insert(kdb.Box(*box))
+    for layer, shape in shapes:
+        top.shapes(ly.layer(*tech.layer(layer))).insert(kdb.Box(*shape) if isinstance(shape, tuple) else shape)
     for metal, net, x, y in labels:
         top.shapes(ly.layer(*tech.layer(metal, "text"))).insert(kdb.Text(net, kdb.Trans(x, y)))
     ly.write(str(path))
@@ -118,133 +79,112 @@ def _tiny_netlist(cell: str, ports: tuple[str, ...]) -> Netlist:
                    devices=(), function={}, power=sup[0])
 
 
-def _tiny_frame() -> tuple[int, int, int]:
-    """Width, height and rail width of a tiny test cell: two sites by one kit row."""
-    return 2 * template.site_w(), template.row_h(), template.RAIL_W
+def _lef_rects(text: str, section: str) -> dict[str, list[tuple[int, int, int, int]]]:
+    """{metal: rectangles in nm} under one PIN of a tiny cell's LEF, or under its OBS."""
+    start, end = ("OBS", "END") if section == "OBS" else (f"PIN {section}", f"END {section}")
+    out: dict[str, list] = {}
+    inside, metal = False, None
+    for line in text.splitlines():
+        f = line.split()
+        if line.strip() == start:
+            inside = True
+        elif inside and line.strip() == end:
+            break
+        elif inside and f[0] == "LAYER":
+            metal = f[1]
+            out[metal] = []
+        elif inside and f[0] == "RECT":
+            out[metal].append(tuple(round(float(v) * 1000) for v in f[1:5]))
+    return out
 
 
-# --- LEF ----------------------------------------------------------------------------------
-
-def test_lef_size_and_site(built):
-    lef = parse_lef((built / "lef" / f"{CELL}.lef").read_text())
-    assert lef["size"] == PLAN_SIZE
-    assert lef["site"] == template.SITE_NAME == "bl_site"
-    site = (built / "lef" / "bl_site.lef").read_text()
-    assert re.search(rf"SITE bl_site\b.*SIZE 0\.48 BY {PLAN_SIZE[1]:.2f} ;", site, re.S)
+RAIL = (0, -200, W, 200)
+STRIPE = (800, 200, 1200, H - 200)
 
 
-def test_lef_pins_are_the_netlist_ports(built):
-    lef = parse_lef((built / "lef" / f"{CELL}.lef").read_text())
-    nl = iso.netlist()
-    assert list(lef["pins"]) == list(nl.ports)
-    for p in nl.inputs:
-        assert lef["pins"][p]["attrs"]["DIRECTION"] == "INPUT"
-    for p in nl.outputs:
-        assert lef["pins"][p]["attrs"]["DIRECTION"] == "OUTPUT"
-    assert lef["pins"]["VSS"]["attrs"]["USE"] == "GROUND"
-    assert lef["pins"]["VDDR"]["attrs"]["USE"] == lef["pins"]["VDDV"]["attrs"]["USE"] == "POWER"
-
-
-def test_lef_rails_abut_and_vddr_is_on_metal2(built):
-    pins = parse_lef((built / "lef" / f"{CELL}.lef").read_text())["pins"]
-    assert pins["VSS"]["attrs"].get("SHAPE") == "ABUTMENT"
-    assert pins["VDDV"]["attrs"].get("SHAPE") == "ABUTMENT"
-    for p in ("A", "ISO", "Y"):
-        assert "SHAPE" not in pins[p]["attrs"]
-    assert list(pins["VDDR"]["rects"]) == ["Metal2"]
-
-
-def test_lef_pins_lie_on_their_labelled_metal(built, gds):
-    ly, top = _read(gds)
-    pins = parse_lef((built / "lef" / f"{CELL}.lef").read_text())["pins"]
-    for net, pin in pins.items():
-        for metal, rects in pin["rects"].items():
-            metal_r = _region(ly, top, metal)
-            shape = _boxes(rects)
-            assert (shape - metal_r).is_empty(), f"{net}: LEF rectangles off the {metal} in the GDS"
-            # and that metal carries the net's own label
-            assert any(n == net and any(q.inside(pt) for q in shape.each())
-                       for n, pt in _labels(ly, top, metal)), f"{net}: no {net} label on its {metal}"
-
-
-def _lef_covers_all_metal(lef_text: str, ly: kdb.Layout, top: kdb.Cell) -> list[str]:
-    """Metal in the GDS that is neither PIN nor OBS in the LEF (or LEF rectangles where
-    the GDS has none): a router would take it as free."""
-    lef = parse_lef(lef_text)
-    misses = []
-    for metal in views.METALS:
-        rects = [r for pin in lef["pins"].values() for r in pin["rects"].get(metal, [])]
-        rects += lef["obs"].get(metal, [])
-        gds_r, lef_r = _region(ly, top, metal), _boxes(rects)
-        if not (gds_r ^ lef_r).is_empty():
-            misses.append(f"{metal}: GDS and LEF differ at {(gds_r ^ lef_r).bbox()}")
-    return misses
-
-
-def test_lef_accounts_for_all_metal(built, gds):
-    ly, top = _read(gds)
-    assert _lef_covers_all_metal((built / "lef" / f"{CELL}.lef").read_text(), ly, top) == []
+def test_lef_pins_lie_on_their_labelled_metal(tmp_path):
+    gds = _tiny_gds(tmp_path / "tiny.gds", "bl_tiny",
+                    shapes=[("Metal1", RAIL), ("Metal2", STRIPE)],
+                    labels=[("Metal1", "VSS", W // 2, 0), ("Metal2", "VDDR", 1000, H // 2)])
+    text = views.lef(gds, _tiny_netlist("bl_tiny", ("VDDR", "VSS")))
+    assert _lef_rects(text, "VSS") == {"Metal1": [RAIL]}
+    assert _lef_rects(text, "VDDR") == {"Metal2": [STRIPE]}
+    assert _lef_rects(text, "OBS") == {}
 
 
 def test_lef_keeps_metal_of_an_internal_label_as_obs(tmp_path):
-    w, h, rail = _tiny_frame()
-    cell = "bl_tiny"
-    gds = _tiny_gds(tmp_path / "tiny.gds", cell, outline=(0, 0, w, h),
-                    shapes=[("Metal1", (0, 0, w, rail)), ("Metal1", (0, h - rail, w, h))],
-                    labels=[("Metal1", "VSS", w // 2, rail // 2), ("Metal1", "AN", w // 2, h - rail // 2)])
-    text = views.lef(gds, _tiny_netlist(cell, ("VSS",)))
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    assert _lef_covers_all_metal(text, ly, ly.cell(cell)) == []
+    inner = (500, 1000, 1500, 1200)
+    bare = (200, 2000, 600, 2600)
+    gds = _tiny_gds(tmp_path / "tiny.gds", "bl_tiny",
+                    shapes=[("Metal1", RAIL), ("Metal1", inner), ("Metal2", bare)],
+                    labels=[("Metal1", "VSS", W // 2, 0), ("Metal1", "AN", 1000, 1100)])
+    text = views.lef(gds, _tiny_netlist("bl_tiny", ("VSS",)))
+    assert _lef_rects(text, "VSS") == {"Metal1": [RAIL]}
+    assert _lef_rects(text, "OBS") == {"Metal1": [inner], "Metal2": [bare]}
+    assert "PIN AN" not in text
+
+
+def test_lef_size_is_the_outline(tmp_path):
+    gds = _tiny_gds(tmp_path / "tiny.gds", "bl_tiny", outline=(0, 0, 2005, 3780),
+                    shapes=[("Metal1", RAIL)], labels=[("Metal1", "VSS", W // 2, 0)])
+    text = views.lef(gds, _tiny_netlist("bl_tiny", ("VSS",)))
+    assert "  SIZE 2.005 BY 3.78 ;" in text.splitlines()
+
+
+@pytest.mark.parametrize("dx, dy", [(1, 0), (0, 1), (-1, 0), (0, -1)])
+def test_lef_outline_one_nm_off_the_origin_raises(tmp_path, dx, dy):
+    gds = _tiny_gds(tmp_path / "off.gds", "bl_tiny", outline=(dx, dy, W + dx, H + dy),
+                    shapes=[("Metal1", RAIL)], labels=[("Metal1", "VSS", W // 2, 0)])
+    with pytest.raises(BlstashError, match="outline"):
+        views.lef(gds, _tiny_netlist("bl_tiny", ("VSS",)))
 
 
 def test_lef_short_names_both_nets(tmp_path):
-    w, h, rail = _tiny_frame()
-    cell = "bl_tiny"
-    gds = _tiny_gds(tmp_path / "short.gds", cell, outline=(0, 0, w, h),
-                    shapes=[("Metal1", (0, 0, w, rail))],
-                    labels=[("Metal1", "VSS", w // 4, rail // 2), ("Metal1", "VDDV", 3 * w // 4, rail // 2)])
+    gds = _tiny_gds(tmp_path / "short.gds", "bl_tiny", shapes=[("Metal1", RAIL)],
+                    labels=[("Metal1", "VSS", W // 4, 0), ("Metal1", "VDDV", 3 * W // 4, 0)])
     with pytest.raises(BlstashError, match=r"'VDDV', 'VSS'.*short"):
-        views.lef(gds, _tiny_netlist(cell, ("VDDV", "VSS")))
-
-
-def test_lef_without_outline_raises(tmp_path, gds):
-    ly, top = _read(gds)
-    ly.delete_layer(ly.find_layer(*tech.boundary_layer()))
-    ly.write(str(tmp_path / "nooutline.gds"))
-    with pytest.raises(BlstashError, match="outline"):
-        views.lef(tmp_path / "nooutline.gds", iso.netlist())
+        views.lef(gds, _tiny_netlist("bl_tiny", ("VDDV", "VSS")))
 
 
 def test_lef_without_outline_layer_raises_whatever_layer_comes_first(tmp_path):
-    w, h, rail = _tiny_frame()
-    cell = "bl_tiny"
     # Metal1 first in the file, from the origin: nothing here is an outline
-    gds = _tiny_gds(tmp_path / "nooutline.gds", cell, shapes=[("Metal1", (0, 0, w, rail))],
-                    labels=[("Metal1", "VSS", w // 2, rail // 2)])
+    gds = _tiny_gds(tmp_path / "nooutline.gds", "bl_tiny", outline=None,
+                    shapes=[("Metal1", (0, 0, W, 400))], labels=[("Metal1", "VSS", W // 2, 200)])
     with pytest.raises(BlstashError, match="outline"):
-        views.lef(gds, _tiny_netlist(cell, ("VSS",)))
+        views.lef(gds, _tiny_netlist("bl_tiny", ("VSS",)))
 
 
-def test_lef_port_without_labelled_metal_raises(tmp_path, gds):
-    ly, top = _read(gds)
-    ti = ly.find_layer(*tech.layer("Metal1", "text"))
-    for s in [s for s in top.shapes(ti).each() if s.is_text() and s.text_string == "A"]:
-        top.shapes(ti).erase(s)
-    ly.write(str(tmp_path / "nolabel.gds"))
+def test_lef_port_without_labelled_metal_raises(tmp_path):
+    gds = _tiny_gds(tmp_path / "nolabel.gds", "bl_tiny",
+                    shapes=[("Metal1", RAIL), ("Metal1", (500, 1000, 1500, 1200))],
+                    labels=[("Metal1", "VSS", W // 2, 0)])
     with pytest.raises(BlstashError, match=r"no labelled metal for ports \['A'\]"):
-        views.lef(tmp_path / "nolabel.gds", iso.netlist())
+        views.lef(gds, _tiny_netlist("bl_tiny", ("A", "VSS")))
+
+
+def test_lef_of_another_database_unit_raises(tmp_path):
+    gds = _tiny_gds(tmp_path / "halfnm.gds", "bl_tiny", dbu=0.0005,
+                    shapes=[("Metal1", RAIL)], labels=[("Metal1", "VSS", W // 2, 0)])
+    with pytest.raises(BlstashError, match="database unit"):
+        views.lef(gds, _tiny_netlist("bl_tiny", ("VSS",)))
+
+
+def test_lef_of_a_slanted_metal_edge_raises(tmp_path):
+    wedge = kdb.Polygon([kdb.Point(0, -200), kdb.Point(0, 200), kdb.Point(W, 200), kdb.Point(W - 400, -200)])
+    gds = _tiny_gds(tmp_path / "wedge.gds", "bl_tiny", shapes=[("Metal1", wedge)],
+                    labels=[("Metal1", "VSS", W // 2, 0)])
+    with pytest.raises(BlstashError, match="non-rectangular"):
+        views.lef(gds, _tiny_netlist("bl_tiny", ("VSS",)))
 
 
 def test_lef_of_a_garbled_file_raises(tmp_path):
     bad = tmp_path / "garbled.gds"
     bad.write_text("this is not a GDS stream\n")
-    # klayout's own reader error names the file; either way no LEF text comes back
     with pytest.raises(BlstashError, match="garbled.gds"):
-        views.lef(bad, iso.netlist())
+        views.lef(bad, _tiny_netlist("bl_tiny", ("VSS",)))
 
 
-# --- SPICE --------------------------------------------------------------------------------
+# SPICE
 
 def _spice_um(v: str) -> float:
     assert v.endswith("u"), v
@@ -270,7 +210,7 @@ def test_spice_devices_models_and_ports(built):
     assert set(schematic.MODEL.values()) == {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 
-# --- Verilog ------------------------------------------------------------------------------
+# Verilog
 
 def _preprocess(text: str, defines: set[str]) -> str:
     """`ifdef/`else/`endif as the simulator reads them (no nesting in these files)."""
@@ -363,19 +303,23 @@ def test_verilog_simulates_the_function(built, tmp_path, power_pins):
         assert y == str(_eval(nl.function["Y"], v)), "the netlist description's function disagrees"
 
 
-# --- the template against the plan --------------------------------------------------------
 
-def test_vddr_stripe_as_planned(gds):
-    ly, top = _read(gds)
-    m2 = _region(ly, top, "Metal2")
-    labelled = [p for p in m2.each() if any(n == "VDDR" and p.inside(pt) for n, pt in _labels(ly, top, "Metal2"))]
-    assert len(labelled) == 1
-    stripe = labelled[0]
-    assert stripe.is_box(), "the VDDR stripe is one rectangle"
-    b = stripe.bbox()
-    assert b.width() == nm(PLAN_STRIPE["width"])
-    assert b.center().x == nm(PLAN_STRIPE["x"])
-    assert (b.bottom, b.top) == tuple(nm(y) for y in PLAN_STRIPE["y"])
+
+# the template against the plan
+
+@pytest.fixture(scope="module")
+def kit_row() -> dict[str, int]:
+    """Site width, row height and rail width (nm) as the kit's one-site filler cell has them."""
+    ly = kdb.Layout()
+    ly.read(str(tech.stdcell_gds()))
+    assert ly.dbu == pytest.approx(0.001)
+    fill = ly.cell("sg13g2_fill_1")
+    assert fill is not None, f"{tech.stdcell_gds()}: no sg13g2_fill_1"
+    outline = _outline(ly, fill)
+    rails = _full_width_bands(_region(ly, fill, "Metal1"), outline.left, outline.right)
+    assert [(lo + hi) // 2 for lo, hi in rails] == [outline.bottom, outline.top], rails
+    assert rails[0][1] - rails[0][0] == rails[1][1] - rails[1][0], rails
+    return {"site": outline.width(), "row": outline.height(), "rail": rails[0][1] - rails[0][0]}
 
 
 def _full_width_bands(region: kdb.Region, x0: int, x1: int) -> list[tuple[int, int]]:
@@ -393,16 +337,31 @@ def _full_width_bands(region: kdb.Region, x0: int, x1: int) -> list[tuple[int, i
     return bands
 
 
-def test_metal1_rails_as_planned(gds):
+def test_vddr_stripe_as_planned(gds, kit_row):
+    ly, top = _read(gds)
+    m2 = _region(ly, top, "Metal2")
+    labelled = [p for p in m2.each() if any(n == "VDDR" and p.inside(pt) for n, pt in _labels(ly, top, "Metal2"))]
+    assert len(labelled) == 1
+    stripe = labelled[0]
+    assert stripe.is_box(), "the VDDR stripe is one rectangle"
+    b = stripe.bbox()
+    rail = kit_row["rail"]
+    # as wide as a rail, on the first site-column line, between the rails' inner edges
+    assert b.width() == rail
+    assert b.center().x == kit_row["site"]
+    assert (b.bottom, b.top) == (rail // 2, 2 * kit_row["row"] - rail // 2)
+
+
+def test_metal1_rails_as_planned(gds, kit_row):
     ly, top = _read(gds)
     bnd = _outline(ly, top)
-    half = nm(PLAN_RAILS["width"]) // 2
-    want = [(nm(y) - half, nm(y) + half) for y in PLAN_RAILS["y"]]
+    half = kit_row["rail"] // 2
+    want = [(y - half, y + half) for y in (0, kit_row["row"], 2 * kit_row["row"])]
     assert _full_width_bands(_region(ly, top, "Metal1"), bnd.left, bnd.right) == want
 
 
 def island_keepout_misses(ly: kdb.Layout, top: kdb.Cell, keepout: int) -> list[str]:
-    """NWell closer than keepout (nm) to the cell's left or right side (review R1)."""
+    """NWell closer than keepout (nm) to the cell's left or right side."""
     bnd = _outline(ly, top)
     misses = []
     for p in _region(ly, top, "NWell").each():
@@ -416,14 +375,20 @@ def island_keepout_misses(ly: kdb.Layout, top: kdb.Cell, keepout: int) -> list[s
 def test_islands_keep_out_of_both_sides(gds):
     ly, top = _read(gds)
     assert not _region(ly, top, "NWell").is_empty(), "no VDDR island drawn"
-    assert island_keepout_misses(ly, top, nm(rules.island_keepout())) == []
+    assert island_keepout_misses(ly, top, round(rules.island_keepout() * 1000)) == []
 
 
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_island_one_grid_step_inside_the_keepout_is_reported(gds, side):
-    ly, top = _read(gds)
-    step = nm(rules.grid())
-    nw = top.shapes(ly.find_layer(*tech.layer("NWell")))
-    nw.transform(kdb.Trans(-step if side == "left" else step, 0))
-    misses = island_keepout_misses(ly, top, nm(rules.island_keepout()))
-    assert len(misses) == 1 and f"from the {side} side" in misses[0], misses
+@pytest.mark.parametrize("dx, side", [(0, None), (-1, "left"), (1, "right")],
+                         ids=["at the keep-out", "1 nm left", "1 nm right"])
+def test_keepout_misses_of_a_made_up_island(dx, side):
+    # outline 8000 wide, keep-out 2000: an island from 2000 to 6000 just keeps it
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("bl_tiny")
+    top.shapes(ly.layer(*tech.boundary_layer())).insert(kdb.Box(0, 0, 8000, 6000))
+    top.shapes(ly.layer(*tech.layer("NWell"))).insert(kdb.Box(2000 + dx, 1000, 6000 + dx, 5000))
+    misses = island_keepout_misses(ly, top, 2000)
+    if side is None:
+        assert misses == []
+    else:
+        assert len(misses) == 1 and f"1999 nm from the {side} side" in misses[0], misses

@@ -9,9 +9,9 @@ is given to the probe whose slot holds it.
 
 Three parts, each testable alone: build_sheet (GDS), run_deck (the kit's runner),
 parse_lyrdb/attribute/decide (results). A rule is confirmed only when both of its probes
-come back as described; a crash, a non-zero exit that is not the deck's "violations"
-verdict, a missing or unreadable database, a rule the deck does not report at all, or a
-marker outside every slot fails the run.
+come back as described; a crash, a time-out, a non-zero exit that is not the deck's
+"violations" verdict, a missing or unreadable database, a rule the deck does not report
+at all, or a marker outside every slot fails the run.
 """
 from __future__ import annotations
 
@@ -20,6 +20,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import time
 import xml.etree.ElementTree as ET
@@ -30,7 +31,7 @@ from pathlib import Path
 from . import rules, tech
 from .errors import BlstashError, KitError
 
-# --- design choices of the sheet (um) ---------------------------------------------------
+# design choices of the sheet (um)
 PITCH = 20.0      # slot pitch: each probe sits alone in a PITCH x PITCH slot
 KEEP = 5.0        # least distance from a probe's shapes to its slot's edge (probes >= 10 um apart)
 STRIP = 2.0       # length of probed strips: well above every area minimum (Act.d, Gat.e, M1.d, M2.d)
@@ -43,13 +44,16 @@ SHEET = "rules_probe.gds"
 DECK_LOG_DONE = re.compile(r"KLayout DRC run for .* completed in")
 VIOLATIONS = "KLayout DRC Check Failed: Violations were detected"
 PASSED = "KLayout DRC Check Passed"
+# a whole probe run takes about 32 s on one core, so a deck still running after ten
+# minutes has hung
+DECK_TIMEOUT = 600.0
 
 
 class ProbeError(BlstashError):
     """The probe could not be built, run or read; the text says which file or step."""
 
 
-# --- the sheet ----------------------------------------------------------------------------
+# the sheet
 
 @dataclass(frozen=True)
 class Probe:
@@ -200,6 +204,11 @@ def _act_b(c: Canvas, d: float) -> None:        # Activ space: two N+ Activ stri
     c.box("Activ", 0, 0, w, STRIP)
     c.box("Activ", w + d, 0, 2 * w + d, STRIP)
     _ptap_right_of(c, 2 * w + d, 0)
+
+
+def _act_c(c: Canvas, d: float) -> None:        # Activ extension past a gate: an N+ transistor's source d long
+    _, right = _mos(c, _wide("Gat.a"), _wide("Gat.c"), sd_left=d)
+    _ptap_right_of(c, right, 0)
 
 
 def _gat_a(c: Canvas, d: float) -> None:        # GatPoly width: a field poly line
@@ -427,7 +436,7 @@ def _pSD_d(c: Canvas, d: float) -> None:        # pSD space to N+ Activ in PWell
 AREA = {"Act.d": "Act.a"}
 
 DRAW: dict[str, Callable[[Canvas, float], None]] = {
-    "Act.a": _act_a, "Act.b": _act_b, "Act.d": _act_d,
+    "Act.a": _act_a, "Act.b": _act_b, "Act.c": _act_c, "Act.d": _act_d,
     "Gat.a": _gat_a, "Gat.b": _gat_b, "Gat.c": _gat_c, "Gat.d": _gat_d,
     "Cnt.a": _cnt_a, "Cnt.b": _cnt_b, "Cnt.c": _cnt_c, "Cnt.d": _cnt_d, "Cnt.e": _cnt_e, "Cnt.f": _cnt_f,
     "M1.a": _m1_a, "M1.b": _m1_b, "M1.c1": _m1_c1, "M1.e": _m1_e,
@@ -496,7 +505,7 @@ def build_sheet(path: Path, names: Iterable[str] = rules.USED,
     return Sheet(path, TOP, probes, values)
 
 
-# --- the kit's runner ---------------------------------------------------------------------
+# the kit's runner
 
 @dataclass
 class DeckRun:
@@ -529,7 +538,8 @@ def run_deck(gds: Path, top: str, run_dir: Path, jobs: int = 1) -> DeckRun:
     `jobs` KLayout threads). The deck exits 1 whenever it finds violations, which a probe
     sheet always has: so rc 1 is accepted only with the deck's own "violations" verdict,
     rc 0 only with its "passed" verdict, and both only when each deck's log ends in its
-    completion line and the merged database exists."""
+    completion line and the merged database exists. A run still going after DECK_TIMEOUT
+    seconds is killed and fails."""
     if jobs < 1:
         raise ProbeError(f"jobs must be at least 1, not {jobs}")
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
@@ -543,15 +553,32 @@ def run_deck(gds: Path, top: str, run_dir: Path, jobs: int = 1) -> DeckRun:
         stale.unlink(missing_ok=True)
     out = run_dir / "run_drc.out"
     t0 = time.monotonic()
+    timed_out = False
     with out.open("w") as fh:
         try:
-            rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir).returncode
+            proc = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
+                                    start_new_session=True)
         except OSError as e:
             raise ProbeError(f"cannot start {cmd[0]} {cmd[1]}: {e}") from None
+        # run_drc.py starts KLayout in child processes, so a time-out or an interrupt
+        # kills the whole process group
+        try:
+            rc = proc.wait(timeout=DECK_TIMEOUT)
+        except BaseException as e:
+            try:
+                os.killpg(proc.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            rc = proc.wait()
+            if not isinstance(e, subprocess.TimeoutExpired):
+                raise
+            timed_out = True
     seconds = time.monotonic() - t0
     text = out.read_text(errors="replace")
     problem = None
-    if rc not in (0, 1):
+    if timed_out:
+        problem = f"run_drc.py timed out: still running after {DECK_TIMEOUT:g} s (DECK_TIMEOUT), killed"
+    elif rc not in (0, 1):
         problem = f"run_drc.py exited {rc}"
     elif rc == 1 and VIOLATIONS not in text:
         problem = "run_drc.py exited 1 without the deck's violations verdict"
@@ -575,7 +602,7 @@ def run_deck(gds: Path, top: str, run_dir: Path, jobs: int = 1) -> DeckRun:
     return DeckRun(cmd, rc, out, database if database.is_file() else None, problem, seconds)
 
 
-# --- the results --------------------------------------------------------------------------
+# the results
 
 @dataclass(frozen=True)
 class Marker:

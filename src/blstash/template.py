@@ -27,7 +27,9 @@ def core_site() -> tuple[int, int]:
     """(width, height) in nm of the kit's CoreSite, read from the kit's cell LEF."""
     lef = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
     text = tech.read_kit_file(lef)
-    m = re.search(r"SITE\s+CoreSite\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)
+    # the SIZE line inside the SITE block, never one of a MACRO after it
+    site = re.search(r"^\s*SITE\s+CoreSite\b(.*?)^\s*END\s+CoreSite\b", text, re.S | re.M)
+    m = site and re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", site[1], re.M)
     if not m:
         raise KitError(f"{lef}: no 'SITE CoreSite ... SIZE W BY H'")
     return round(float(m[1]) * 1000), round(float(m[2]) * 1000)
