@@ -7,7 +7,7 @@
 #   make test            pytest alone
 #   make check           the test command: pytest, the rules probe, a fresh build, the whole signoff run
 #   make signoff         the whole sign-off run
-# Python 3.12: pyenv's build on this machine kind; PY312=... names another.
+# Python 3.12: pyenv's build on the machine image; PY312=... names another.
 PY312   ?= /root/.pyenv/versions/3.12.1/bin/python3.12
 VENV    := .venv
 PY      := $(VENV)/bin/python

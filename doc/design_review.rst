@@ -1,65 +1,260 @@
-Second review of the plan: cases and the rules they set
-=========================================================
+Design review table
+===================
 
-Five cases from a second reading of the plan and the specification (issue 6). Each was
-read against the plan ("blstash architecture", sections 4 to 9) and the locked
-specification rows; none could be simulated, because every part they concern is not
-built yet. Each case holds for the plan as written. Until its part exists, the rule below
-is that part's description, and the case stands in ``signoff/pending`` under the key
-given. When the part is built, the case becomes a row of the project's own
-configuration (a bench figure or a [[fault]]) and its pending row goes.
+Every finding of the plan's reviews ("Design review of the plan", first and second round),
+the five cases of the second reading of the plan, and the findings on the first built
+cell, each with the case that fails, its severity, the fix or the reason for none, and the
+test or run that covers it. A part that is not built yet is covered by its row in
+``signoff/pending``, under the key given. "The signoff run" is
+``signoff run signoff/blstash.toml`` as ``.ci/run`` calls it.
 
-1. A strike too weak to flip a node counts as a recovery
---------------------------------------------------------
-Key ``case:6.1:injection_flip``. The paper-list bench (row ``qnu_paper_recovered``)
-checks the injected charge against the stated charge and the end state of every node,
-but nothing shows that the struck nodes were upset. A charge just under one node's
-critical charge turns a quadruple upset into a triple one and the run still "recovers".
+Findings of the plan's reviews
+------------------------------
 
-Rule for the injection bench: a run counts as recovered only if every listed node was
-past VDD/2 on the wrong side at one and the same instant, and every balloon node is back
-within 10% of its rail by the stated time; a run whose nodes did not all flip together
-fails, and its charge is raised (within the count-limited search) until they do.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
 
-2. The retention bench never overwrites the balloon in one direction
----------------------------------------------------------------------
-Key ``case:6.2:retention_both_directions``. Storing V after a balloon that already held V
-leaves SAVE nothing to do, so a flop that cannot write 0 over a saved 1 still gives
-``kept_states = 2``.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - VDDR-island keep-out too small
+     - A kit NWell reaches up to 0.30 um past a cell side; sg13g2_o21ai_1 beside an island
+       2.04 um in leaves 1.75 um of PWell, under NW.b1.
+     - serious
+     - Keep-out is NW.b1 plus the largest NWell overhang measured from the kit GDS
+       (``rules.island_keepout``); ``library.abuts`` names sg13g2_slgcp_1 and sg13g2_dlhq_1.
+     - ``tests/test_rules.py``: ``test_island_keepout_on_the_kit`` (overhangs read from the
+       kit GDS by a reader of the test's own), ``test_island_keepout_of_a_made_up_kit`` and
+       ``test_island_keepout_from_a_made_up_library`` (hand-computed answers, both
+       orders). ``tests/test_views.py``: ``test_islands_keep_out_of_both_sides`` on the
+       built cell, ``test_keepout_misses_of_a_made_up_island`` (1 nm inside on either side
+       is reported). Abutment beside sg13g2_slgcp_1 and sg13g2_dlhq_1 in the signoff run.
+   * - R2
+     - VDDR Metal2 stripe ran to the cell edges
+     - Cells stacked one double row apart put stripes 0.04 um apart, under M2.b.
+     - serious
+     - The stripe runs from y = 0.22 to 7.34 um, the rails' inner edges.
+     - ``tests/test_views.py::test_vddr_stripe_as_planned`` on the built cell, against the
+       rail width read from the kit's sg13g2_fill_1. Abutment in the signoff run, which
+       places each cell above and below itself.
+   * - R3
+     - Retention bench waited for VDDV under 0.1 V
+     - An off header leaks a few hundred pA against one flop's 0.47 nA, so VDDV floats
+       mid-rail and the wait never ends.
+     - serious
+     - Every phase ends at a stated time, with a stated load on VDDV.
+     - Not built: ``blstash:spec:retention_kept``, ``brief:cell:bl_hdrsw_x2``.
+   * - R4
+     - Retention bench passes without a working restore
+     - A slave that keeps its state at a few hundred mV of VDDV gives Q = saved with
+       RESTORE cut.
+     - serious
+     - After SAVE, clock !V into the flop before sleep.
+     - Not built: ``blstash:spec:retention_kept``, ``brief:fault:save_restore_swap``.
+   * - R5
+     - Liberty and logic cannot carry the balloon's state
+     - SAVE Q = 1, clock D = 0, RESTORE: the cell gives 1, the ff function 0.
+     - serious
+     - logic runs with ``legal = "!SAVE & !RESTORE"``; the retention rows carry SAVE and
+       RESTORE.
+     - Not built: ``brief:cell:bl_rdff_r4_x1``, ``brief:fault:save_restore_swap``.
+   * - R6
+     - "Q never left its rail" fails paper runs
+     - Seven of Table III's eleven lists contain N9, which is Q.
+     - serious
+     - Recovered means every balloon node back within 10%; Q's glitch is a figure of its
+       own.
+     - Not built: ``blstash:spec:qnu_paper_recovered``, ``brief:upset``.
+   * - R7
+     - Critical-charge hand check too loose and wrong
+     - With a 50 ps pulse the restoring stack adds 1 to 4 fC; a charge formula off by 2
+       passed.
+     - serious
+     - Hand check at a 1 ps pulse against C_total x VDD/2 within 25%; each run measures
+       its injected charge.
+     - Not built: ``brief:upset``.
+   * - R8
+     - The flow buffers always-on nets with VDDV kit buffers
+     - SLEEP, ISO, SAVE and RESTORE get sg13g2_buf cells that die in sleep; DRC and LVS
+       still pass.
+     - serious
+     - DONT_BUFFER_PORTS = 1, set_dont_touch, an odb check of every always-on sink.
+     - Not built: ``brief:block``, ``blstash:routed:run``.
+   * - R9
+     - Characterisation alone fills the 60-minute CI
+     - About 6,500 ngspice runs at 1 s each is 54 minutes on 2 cores.
+     - serious
+     - One ngspice process a table; stage times measured and kept.
+     - "CI budget" in this folder, from ``.ci/run`` pinned to two cores. No
+       characterisation yet: ``brief:char``.
+   * - R10
+     - Sizing needed the full enumeration
+     - 25,900 runs a corner per candidate sizing.
+     - serious
+     - Size on schematic netlists against 1- and 2-node lists, the paper's lists and
+       critical charge; the full set by make target.
+     - Not built: ``brief:upset``.
+   * - R11
+     - Steps of the order of work far above three hours
+     - The first step held the package, rules, template, leaves, writers, characteriser
+       and CI.
+     - serious
+     - One engine or one cell a step ("blstash architecture", section 13).
+     - None in the repository: the finding is on how work is divided, not on the product.
+   * - R12
+     - Metal3 VDDR straps stop pdngen's switch insertion
+     - Horizontal Metal3 straps put each switch 0.48 um left of the core (PDN-0179).
+     - high
+     - Vertical Metal4 straps first; the flow fails on a switch outside the core or a
+       count other than straps times double rows.
+     - Not built: ``brief:block``, ``blstash:routed:run``.
+   * - R13
+     - 24 um of switch cannot meet 125 ohm
+     - The channel alone is 122 to 127 ohm at ss, before contacts and vias.
+     - medium
+     - About 27 um of switch, many contacts on wide straps.
+     - Not built: ``brief:cell:bl_hdrsw_x2``, ``blstash:spec:hdrsw_x2_on_resistance``.
+   * - R14
+     - Floating-input rule held for the iso cell only
+     - A latch with a plain inverter on D drew 9.7 uA from VDDR at tt with D at 0.60 V.
+     - medium
+     - Every VDDR-to-VSS path through a device such an input drives passes a device the
+       enable holds off; a 5 nA row comes with each such cell.
+     - bl_iso_and_x1: see R16. Not built: ``brief:cell:bl_iso_or_x1``,
+       ``brief:cell:bl_rlat_r2_x1``, ``brief:cell:bl_rdff_r4_x1``.
+   * - R15
+     - RESET_B not always-on, though reset overrides RESTORE
+     - RESET_B from a VDDV synchroniser may be low when RESTORE pulses, so a saved 1 comes
+       back 0.
+     - medium
+     - RESET_B of every bl_rdffr is always-on, held high from before SLEEP until after
+       RESTORE.
+     - Not built: ``brief:cell:bl_rdffr_r4_x1``, ``brief:block``.
+   * - R16
+     - bl_iso_and_x1 is no isolation cell (F1 below)
+     - See F1.
+     - high
+     - See F1.
+     - See F1.
 
-Rule for the retention bench: each run first clocks in !V and pulses SAVE, checks that the
-balloon holds !V, and only then stores V and goes through SAVE, sleep, wake and RESTORE;
-the least SAVE pulse width is measured in both directions.
+Cases of the second reading of the plan
+---------------------------------------
 
-3. The critical radius leaves out the write-TG diffusions
----------------------------------------------------------
-Key ``case:6.3:radius_with_tg_diffusions``. N1, N3, N9, N11 and N17 also sit on the
-source/drain diffusions of their write TGs, which collect charge when the TGs are off.
-The five TGs share D and their gate signals, so a compact layout puts them together, and
-one short track through the TG bank can strike a five-node failing set whatever the CE
-placement.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
 
-Rule for placement and ``blstash spacing``: R(S) is measured over every source/drain
-diffusion connected to each node of S (the driving CE's drains and any TG's), nearest
-one taken; place.py places the TGs under the same goal as the CEs.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - A strike too weak to flip a node counts as a recovery
+     - A charge just under one node's critical charge turns a quadruple upset into a
+       triple one, and the run still recovers.
+     - high
+     - A run counts only if every listed node was past VDD/2 on the wrong side at one
+       instant; otherwise its charge is raised within the count-limited search.
+     - Not built: ``case:injection_flip``.
+   * - C2
+     - The retention bench never overwrites the balloon in one direction
+     - Storing V over a balloon that already holds V leaves SAVE nothing to do.
+     - high
+     - Each run first saves !V and checks the balloon holds it, then stores V; the least
+       SAVE width is measured both ways.
+     - Not built: ``case:retention_both_directions``.
+   * - C3
+     - The critical radius leaves out the write-TG diffusions
+     - The five write TGs sit together, so one short track through them strikes a
+       five-node failing set.
+     - medium
+     - R(S) is measured over every diffusion on each node of S, TGs included; placement
+       places the TGs too.
+     - Not built: ``case:radius_with_tg_diffusions``.
+   * - C4
+     - Nothing runs bl_rdffr_r4_x1 with SAVE or RESTORE during reset
+     - A missing or inverted block of RESTORE under RESET_B would ship.
+     - high
+     - A bench with RESTORE = 1 and SAVE = 1 while RESET_B = 0, checking Q and the
+       balloon.
+     - Not built: ``case:rdffr_restore_in_reset``.
+   * - C5
+     - A retention latch's GATE can be driven from the switched domain
+     - On wake, VDDV logic starts in any state before RESTORE and can open the latch onto
+       a wrong D.
+     - high
+     - GATE is an always-on net held low through sleep; the block's odb check covers it.
+     - Not built: ``case:rlat_gate_always_on``.
 
-4. Nothing runs bl_rdffr_r4_x1 with SAVE or RESTORE during reset
------------------------------------------------------------------
-Key ``case:6.4:rdffr_restore_in_reset``. Logic runs with SAVE and RESTORE low and the
-retention bench uses the flop without reset, so a missing or inverted block of RESTORE
-under RESET_B would ship.
+Findings on the first built cell
+--------------------------------
 
-Rule for bl_rdffr_r4_x1: a bench on its extracted netlist runs the retention sequence,
-RESTORE = 1 with RESET_B = 0 and the balloon holding 1 (Q stays 0, the balloon stays 1),
-and SAVE = 1 with RESET_B = 0 (the balloon takes 0), checking Q and the balloon each time.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
 
-5. A retention latch's GATE can be driven from the switched domain
-------------------------------------------------------------------
-Key ``case:6.5:rlat_gate_always_on``. GATE is not among the always-on nets, so kit logic
-on VDDV may drive it; on wake that logic starts in any state before RESTORE and can open
-the latch onto a wrong D.
-
-Rule for bl_rlat cells and the block: GATE is an always-on net, held low from before
-SLEEP until after RESTORE by a port or a VDDR cell (for instance bl_iso_and_x1 with ISO
-high); the block's odb check covers GATE like SAVE and RESTORE; the retention bench takes
-a latch through sleep as well as the flop.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The floating-input crowbar of bl_iso_and_x1
+     - With ISO = 1, the first design (an inverter on A, then a NOR2) drew 10.6 uA from
+       VDDR at tt (A = 0.60 V) and 4.7 uA at ss (A = 0.55 V) in the iso_and_float bench
+       on its extracted netlist.
+     - serious
+     - Redrawn as an ISO inverter, NAND2(A, ISOB) and an output inverter, so A reaches
+       only the NAND2, whose NMOS stack the ISOB NMOS cuts. Worst VDDR current 0.13 nA at
+       tt and 0.86 nA at ss ("blstash datasheet").
+     - Rows ``iso_and_float_current`` and ``iso_and_float_clamp`` in the signoff run; the
+       fault ``iso_and_float_plain_inverter`` (``tests/faults/iso_plain_inverter.patch``)
+       fails ``iso_and_float_current``; ``tests/test_iso_float_bench.py`` runs the
+       bench's measure on resistor stand-ins whose currents follow from Ohm's law, with
+       the largest current first in one and last in the other.
+   * - F2
+     - Tests that judge what signoff judges
+     - A second LEF reader checked size, site, pins and cover as signoff's lef does; a
+       test compared committed views with a fresh build as [[rebuilt]] does.
+     - serious
+     - Both removed. The LEF writer keeps its tests on made-up cells.
+     - ``tests/test_views.py`` (``test_lef_*`` on made-up cells); signoff's lef and
+       rebuilt checks in the signoff run.
+   * - F3
+     - Tests that cannot fail
+     - ``grid() == parse_grid(...)`` was true by definition; the keep-out test used the
+       code's own formula and a typed 2.10.
+     - serious
+     - Replaced by tests with made-up inputs and hand-computed answers, and a kit test
+       with a reader of its own.
+     - ``tests/test_rules.py``: ``test_grid_from_a_deck_text``,
+       ``test_deck_without_a_readable_grid_fails``, the three ``test_island_keepout_*``.
+   * - F4
+     - Required test kinds missing for the project's own measurements
+     - No test of snap and snap_up off the grid, of an overhang on both sides, of the
+       template's greater-of picks in both orders, of a LEF outline off the origin, or of
+       a missing or garbled layer table; a hung kit deck would hang the rules probe.
+     - moderate
+     - Tests added; the deck run is killed after ``DECK_TIMEOUT`` and fails every rule.
+     - ``tests/test_rules.py``: ``test_snap_on_a_5_nm_grid``,
+       ``test_snap_follows_the_grid_it_reads``, ``test_overhang_of_one_cell``,
+       ``test_largest_picks_greatest``. ``tests/test_template.py``: the three
+       ``*_takes_the_greater_*`` tests. ``tests/test_views.py``:
+       ``test_lef_outline_one_nm_off_the_origin_raises``. ``tests/test_tech.py``: the
+       layer-table and map failures. ``tests/test_rules_probe.py``:
+       ``test_hung_deck_is_killed_and_fails_every_rule``.
+   * - F5
+     - The CoreSite reader could read a MACRO's SIZE
+     - A kit LEF whose ``SITE CoreSite`` block has no SIZE line gave the size of the
+       next MACRO instead of an error (found while writing the template tests).
+     - moderate
+     - ``template.core_site`` reads SIZE only inside the SITE block.
+     - ``tests/test_template.py::test_lef_without_a_core_site_fails``.

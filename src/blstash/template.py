@@ -1,13 +1,4 @@
-"""The double-height template (architecture section 2): site, rails, substrate ties,
-the VDDR Metal2 stripe and the island keep-out. All lengths in nm.
-
-    y = 7560  VSS rail (outer), ptap under it
-    y = 3780  VDDV rail (shared centre rail)
-    y =    0  VSS rail (outer), ptap under it
-    x = 480   VDDR stripe on Metal2, y 220..7340
-
-Always-on PMOS sit in VDDR NWell islands at least island_keepout() from each side.
-"""
+"""The double-height template; all lengths in nm."""
 from __future__ import annotations
 
 import functools

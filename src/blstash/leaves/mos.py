@@ -1,9 +1,3 @@
-"""A row of MOS gates on one Activ strip, left to right: col0 gate0 col1 gate1 col2 ...
-
-Every diffusion sits Cnt.f from its gates and is Cnt.a wide whether or not it has
-contacts, so the gates of an NMOS row and a PMOS row built from the same list line up and
-one GatPoly line can serve both. Lengths in nm.
-"""
 from __future__ import annotations
 
 from collections.abc import Sequence
@@ -38,7 +32,9 @@ class Row:
 
 
 def row_width(n_gates: int) -> int:
-    """Activ width of a row of n gates: contacted pitch, Cnt.c at both ends."""
+    """Activ width of a row of n gates: contacted pitch, Cnt.c at both ends. Every
+    diffusion is Cnt.a wide with Cnt.f to its gates, contacted or not, so that an NMOS and
+    a PMOS row with the same nets line up and one GatPoly line serves both."""
     return 2 * nm("Cnt.c") + (n_gates + 1) * nm("Cnt.a") + n_gates * (2 * nm("Cnt.f") + nm("Gat.a"))
 
 
@@ -58,7 +54,8 @@ def contact_ys(y0: int, w: int) -> list[tuple[int, int]]:
 def mos_row(cv: Canvas, kind: str, x0: int, edge: int, widths: int | Sequence[int],
             nets: list[str | None], from_top: bool = False,
             gate_ext: tuple[int, int] | None = None) -> Row:
-    """Draw Activ, gates (GatPoly with the Gat.c end cap unless gate_ext gives the y
+    """A row of MOS gates on one Activ strip, left to right: col0 gate0 col1 gate1 ...
+    Draw Activ, gates (GatPoly with the Gat.c end cap unless gate_ext gives the y
     range), contacts and their Metal1 columns; for a PMOS row also pSD (pSD.c, pSD.i).
 
     widths: one device width, or one per gate. Gates of different widths share the edge

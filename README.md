@@ -2,10 +2,11 @@
 
 blstash generates double-height power-gating and retention standard cells for the IHP
 SG13G2 kit (sg13_lv devices, 1.2 V). Their storage is an interlocked C-element "balloon"
-that recovers by itself from upsets of several nodes at once. The plan is in the
-project's architecture page and its design review (the team's shared documents); the
-balloon follows "Designs of Two Quadruple-Node-Upset Self-Recoverable Latches for Highly
-Robust Computing in Harsh Radiation Environments" (Yan et al., IEEE TAES 2023).
+that recovers by itself from upsets of several nodes at once. The plan is "blstash
+architecture" and its "Design review of the plan"; the balloon follows "Designs of Two
+Quadruple-Node-Upset Self-Recoverable Latches for Highly Robust Computing in Harsh
+Radiation Environments" (Yan et al., IEEE TAES 2023). The project's own review table is
+doc/design_review.rst.
 
 Every cell sits on the site `bl_site` (0.48 x 7.56 um, two kit rows): VSS on both outer
 Metal1 rails, the switched supply VDDV on the shared centre rail, the always-on supply
@@ -16,7 +17,7 @@ VDDR on a Metal2 stripe at x = 0.48 um. Always-on PMOS sit in VDDR NWell islands
 
 | cell | function | supplies | area |
 |---|---|---|---|
-| bl_iso_and_x1 | Y = A & !ISO (clamps Y to 0 while ISO = 1) | VDDR, VSS (VDDV rail passes) | 47.17 um2 |
+| bl_iso_and_x1 | Y = A & !ISO (clamps Y to 0 while ISO = 1; A may float meanwhile) | VDDR, VSS (VDDV rail passes) | 50.80 um2 |
 
 Everything else of the plan (switches, retention latches and flip-flops, the oracle, the
 upset and characterisation engines, the routed block) is listed in `signoff/pending`
@@ -27,7 +28,7 @@ with the reason it is open.
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module at
 `$PYTHON_EXE`, Magic, Netgen, ngspice, Python 3.12 and `signoff` (below).
 
-Build every cell (GDS, LEF, SPICE, Verilog into `build/`):
+Build every cell (GDS, LEF, SPICE, Verilog into `build/`), the main job:
 
     make setup && make build
 
@@ -36,9 +37,9 @@ sign-off run):
 
     make setup && make check
 
-`make setup` makes `.venv` (Python 3.12) and installs, with uv, gdsfactory 9.51.0,
-ihp-gdsfactory 2.0.1 without its dependencies, and the packages blstash imports (numpy,
-networkx, z3-solver, pytest), all pinned in the Makefile.
+`make setup` makes `.venv` (Python 3.12) and installs, with uv, gdsfactory 9.51.0 and the
+packages blstash imports (numpy, networkx, z3-solver, pytest), pinned with everything
+they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its dependencies.
 
 ## Use
 
@@ -55,7 +56,7 @@ ValueError naming the allowed values, and a cell of the plan that is not built y
 
 ## Sign-off
 
-blstash needs the `signoff` command (on this machine kind's image) to sign off its
+blstash needs the `signoff` command, which the machine image provides, to sign off its
 cells: `signoff run signoff/blstash.toml` runs the kit's DRC, abutment with kit cells,
 LVS, extraction, LEF, originality and the model and specification checks.
 `signoff/blstash.toml` includes the locked `signoff/blstash.limits.toml`, the
@@ -68,8 +69,11 @@ not a sign-off.
     src/blstash/     the generator: tech.py (kit layers), rules.py (kit rule values),
                      rules_probe.py, template.py, leaves/, cells/ (one file per family),
                      schematic.py, views.py, library.py, api.py, cli.py
-    cells/           committed SPICE and Verilog views, written by the generator
-    lef/             committed LEF views and the site LEF, written by the generator
+    lef/ spice/ verilog/   committed views, one folder a view, written by the generator
+                     (`make views`)
+    benches/         ngspice benches that signoff runs; benches/compare/ runs the kit's
+                     cells on the same decks
     signoff/         the sign-off configuration, the locked limits and the open list
-    tests/           pytest; tests/cases/ holds inputs the project wrote
-    docs/            review table, datasheet, CI budget
+    tests/           pytest; tests/cases/ holds inputs the project wrote, tests/faults/
+                     the planted faults that signoff applies to a copy
+    doc/             review table, datasheet, CI budget

@@ -1,20 +1,66 @@
 # blstash datasheet
 
-Figures of the built cells against the kit's own, each naming the run that made it.
-Delay, capacitance and leakage come with the characteriser (pending row `brief:char`).
+Figures of the built cells against the kit's own, each naming the run that made it. All
+simulated figures are on netlists extracted by `signoff extract` (Magic, C only) with the
+kit's models, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C, res and cap wcs). Liberty
+figures (pin capacitance, leakage per state, internal energy) come with the characteriser
+(pending row `brief:char`).
 
-## bl_iso_and_x1 (Y = A & !ISO, on VDDR)
+## bl_iso_and_x1
 
-| figure | bl_iso_and_x1 | sg13g2_and2_1 | run |
-|---|---|---|---|
-| area | 47.17 um2 (6.24 x 7.56 um, 13 sites of bl_site) | 9.07 um2 (2.40 x 3.78 um) | ours: `signoff run signoff/blstash.toml` on 2026-12-20, figure bl_iso_and_x1.area_um2 = 47.1744; the kit's: SIZE of sg13g2_and2_1 in the kit's sg13g2_stdcell LEF |
-| wiring capacitance | 4.36 fF | - | the same signoff run, figure bl_iso_and_x1.wiring_fF (Magic extraction, C only) |
-| devices | 6 (inverter 0.64/0.84 um, NOR2 output stage 0.74/1.12 um, L 0.13 um) | 6 (0.64/0.84 and 0.74/1.12 um) | schematic cells/bl_iso_and_x1.spice; the kit's sg13g2_stdcell CDL |
+Y = A & !ISO on the always-on supply VDDR. A comes from a domain that may be off while
+ISO = 1, so it may float anywhere between the rails.
 
-Where the area goes: the cell is double height (two kit rows), and the always-on island
-keeps 2.10 um (NW.b1 1.8 um plus the kit's largest NWell overhang of 0.30 um) from both
-sides, so 2 x 2.10 x 7.56 = 31.8 um2 of the 47.2 um2 are the keep-out columns that the
-VDDV wells of neighbours may reach into. The island itself is 2.04 um wide, the least
-whole number of 0.48 um sites that holds the NOR2's PMOS row with NW.c on both sides; the
-inverter sits in the upper row and the AN gate line crosses under the VDDV rail on
-GatPoly.
+| pin | direction | function |
+|---|---|---|
+| A | input | data from the switched domain |
+| ISO | input, always-on | 1 clamps Y to 0 |
+| Y | output, always-on | A & !ISO |
+| VDDR | supply | always-on 1.2 V; powers every device |
+| VDDV | supply | switched rail that passes through (centre rail) |
+| VSS | ground | both outer rails |
+
+The circuit is an ISO inverter (ISOB), a NAND2 of A and ISOB and an output inverter. A
+reaches only the NAND2, whose NMOS stack passes the ISOB NMOS, so with ISO = 1 no voltage
+on A opens a path from VDDR to VSS. The NAND2 and the output inverter have the widths of
+sg13g2_and2_1 (0.64/0.84 um and 0.74/1.12 um, L = 0.13 um); the ISO inverter is
+0.64/0.84 um.
+
+| figure | corner | bl_iso_and_x1 | first design (inverter on A, NOR2) | sg13g2_and2_1 |
+|---|---|---|---|---|
+| area (um2) | | 50.80 (6.72 x 7.56 um, 14 sites) | 47.17 (13 sites) | 9.07 (2.40 x 3.78 um) |
+| devices | | 8 | 6 | 6 |
+| wiring capacitance (fF) | | 5.21 | 4.36 | |
+| worst VDDR current, A swept 0 to VDD, ISO = 1 (nA) | tt | 0.127 (at A = 0) | 10,575 (at A = 0.60 V) | 0.091, B = 0 |
+| | ss | 0.858 (at A = 1.08 V) | 4,669 (at A = 0.55 V) | 0.530, B = 0 |
+| largest Y in that sweep (mV) | tt | 0.00005 | 0.00005 | 0.00005 (X) |
+| A to Y delay, rise / fall (ps) | tt | 102.9 / 90.3 | 132.3 / 94.5 | 104.5 / 91.9 (A to X) |
+| | ss | 153.0 / 131.3 | 196.7 / 137.9 | 155.6 / 133.7 |
+| ISO to Y delay, rise / fall (ps) | tt | 136.6 / 116.2 | 101.3 / 58.5 | 108.2 / 97.3 (B to X) |
+| | ss | 205.8 / 173.3 | 148.9 / 80.3 | 163.4 / 141.8 |
+| Y slew 20 to 80%, rise / fall (ps) | tt | 51.8 / 39.7 | 100.2 / 42.8 | 51.8 / 39.8 |
+| | ss | 80.7 / 65.1 | 155.9 / 70.2 | 80.8 / 65.3 |
+
+Delays are 50% to 50% into 10 fF with 100 ps input ramps (0 to 100%), from
+benches/iso_and_delay.sp; floating-input figures are from benches/iso_and_float.sp, whose
+sweep steps 0.05 V (a 5 mV sweep puts the first design's ss peak at 4,787 nA, A = 0.535 V).
+The kit cell runs the same decks in benches/compare/ with B in place of ISO held at 0,
+the clamping level of an AND.
+
+Where the area goes: the cell is double height, and the always-on island keeps 2.10 um
+(NW.b1 of 1.8 um plus the kit's largest NWell overhang of 0.30 um) from both sides, so
+31.8 um2 are keep-out columns that neighbours' VDDV wells may reach into. The island is
+the least whole number of sites that holds the three-gate PMOS row of the NAND2 and the
+output inverter with NW.c on both sides; the ISO inverter sits in the upper row, and
+ISOB crosses under the VDDV rail on GatPoly. A to Y has the stages and widths of
+sg13g2_and2_1 and matches it within 2%; ISO to Y passes one stage more.
+
+Runs, all on 2026-12-20:
+
+| figures | run |
+|---|---|
+| area, wiring capacitance | `signoff run signoff/blstash.toml`, figures bl_iso_and_x1.area_um2 and bl_iso_and_x1.wiring_fF; the kit's area is the SIZE of sg13g2_and2_1 in its LEF |
+| bl_iso_and_x1 | `signoff sim signoff/blstash.toml iso_and_float --corner CORNER` and `iso_and_delay`, at commit "iso_and_float bench and its rows, the plain-inverter fault, delay bench, and sg13g2_and2_1 on the same benches" |
+| first design | the same two commands in a clone at commit "Views in one folder a view (spice/, verilog/), doc/ the one documents folder", which still holds it |
+| sg13g2_and2_1 | `signoff sim signoff/blstash.toml and2_float --corner CORNER` and `and2_delay` (signoff extracts the kit cell) |
+| worst-point voltages | copies of each run's deck that print the whole sweep |
