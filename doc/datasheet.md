@@ -45,7 +45,10 @@ Delays are 50% to 50% into 10 fF with 100 ps input ramps (0 to 100%), from
 benches/iso_and_delay.sp; floating-input figures are from benches/iso_and_float.sp, whose
 sweep steps 0.05 V (a 5 mV sweep puts the first design's ss peak at 4,787 nA, A = 0.535 V).
 The kit cell runs the same decks in benches/compare/ with B in place of ISO held at 0,
-the clamping level of an AND.
+the clamping level of an AND. As a check on the delay measure, the kit's own Liberty
+tables for sg13g2_and2_1 (typ and slow), interpolated at the same load and at the ramp's
+60 ps of 20 to 80% slew, give delays and slews 3 to 7% slower than these runs (A to X
+rising at tt: 111.2 ps in the table, 104.5 ps here).
 
 Where the area goes: the cell is double height, and the always-on island keeps 2.10 um
 (NW.b1 of 1.8 um plus the kit's largest NWell overhang of 0.30 um) from both sides, so
