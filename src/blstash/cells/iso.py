@@ -14,8 +14,8 @@ SITES = 14
 W_N_NAND, W_P_NAND = 640, 840
 W_N_OUT, W_P_OUT = 740, 1120
 W_N_ISO, W_P_ISO = 640, 840
-# design choice: input and output pins reach this far along Metal1, so that a Via1 can
-# land on two Metal2 tracks of the kit's 0.48 um pitch
+# design choice: pins run this far along Metal1, so that the window where a Via1 pad fits
+# (0.91 um) is well over one Metal2 pitch of the kit's tech LEF (0.48 um)
 PIN_LEN = 1200
 
 
