@@ -78,6 +78,8 @@ def test_site_from_a_made_up_lef(kit, tmp_path, monkeypatch):
     ("SITE  CoreSite\n    CLASS CORE ;\nEND  CoreSite\nMACRO nokit_inv\n  SIZE 1.44 BY 3.78 ;\nEND nokit_inv\n",
      "no 'SITE CoreSite"),
     ("SITE  CoreSite\n    CLASS CORE ;\n", "no 'SITE CoreSite"),
+    ("SITE  CoreSite\n    SIZE 0.4.8 BY 3.78 ;\nEND  CoreSite\n", "no 'SITE CoreSite"),
+    ("SITE  CoreSite\n    SIZE 0 BY 3.78 ;\nEND  CoreSite\n", "no 'SITE CoreSite"),
 ])
 def test_lef_without_a_core_site_fails(kit, tmp_path, monkeypatch, text, why):
     lef = _made_up_lef(tmp_path, monkeypatch, text)

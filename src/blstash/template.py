@@ -20,9 +20,10 @@ def core_site() -> tuple[int, int]:
     text = tech.read_kit_file(lef)
     # the SIZE line inside the SITE block, never one of a MACRO after it
     site = re.search(r"^\s*SITE\s+CoreSite\b(.*?)^\s*END\s+CoreSite\b", text, re.S | re.M)
-    m = site and re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", site[1], re.M)
-    if not m:
-        raise KitError(f"{lef}: no 'SITE CoreSite ... SIZE W BY H'")
+    number = r"([0-9]+(?:\.[0-9]+)?)"
+    m = site and re.search(rf"^\s*SIZE\s+{number}\s+BY\s+{number}\s*;", site[1], re.M)
+    if not m or float(m[1]) <= 0 or float(m[2]) <= 0:
+        raise KitError(f"{lef}: no 'SITE CoreSite ... SIZE W BY H' with both above zero")
     return round(float(m[1]) * 1000), round(float(m[2]) * 1000)
 
 
