@@ -1,11 +1,17 @@
 # blstash: the words users type.
 #   make setup           .venv (Python 3.12) with the pinned packages, by uv
 #   make rules-probe     the kit's KLayout deck confirms every rule value the generator uses
-#   make build           every cell's GDS, LEF, SPICE and Verilog into build/
-#   make views           build, then copy the views that are committed (lef/, spice/, verilog/)
+#   make cells           every cell's GDS, LEF, SPICE and Verilog (function only) into build/
+#   make lib             extract every cell (signoff extract), characterise it at each corner:
+#                        build/lib/CORNER/blstash_CORNER.lib, Verilog with specify delays
+#   make build           cells, then lib
+#   make compare         characterise the kit's sg13g2_and2_1 the same way and compare its
+#                        tables with the kit's Liberty (median error of delays and slews)
+#   make views           build, then copy the views that are committed (lef/, spice/, verilog/, lib/)
 #   make drc lvs pex     signoff's checks of the drawn cells (signoff runs them; nothing here parses)
 #   make test            pytest alone
-#   make check           the test command: pytest, the rules probe, a fresh build, the whole signoff run
+#   make check           the test command: pytest, the rules probe, a fresh build, compare,
+#                        the whole signoff run
 #   make signoff         the whole sign-off run
 # Python 3.12: pyenv's build on the machine image; PY312=... names another.
 PY312   ?= /root/.pyenv/versions/3.12.1/bin/python3.12
@@ -20,7 +26,7 @@ CONFIG  := signoff/blstash.toml
 UV_PIN      := uv==0.9.30
 IHP_GF      := ihp-gdsfactory==2.0.1
 
-.PHONY: setup lock build views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock cells lib build compare views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -39,13 +45,28 @@ $(VENV)/.done: pyproject.toml requirements.lock Makefile
 lock: $(VENV)/.done
 	$(UV) pip compile --python-version 3.12 --custom-compile-command "make lock" requirements.in -o requirements.lock
 
-build: setup
+# the kit cell whose Liberty checks the characteriser
+KIT_CELL := sg13g2_and2_1
+
+cells: setup
 	$(VENV)/bin/blstash build --all --out build/
+
+lib: setup
+	signoff extract $(CONFIG)
+	$(VENV)/bin/blstash char --all --out build/
+
+build: cells
+	$(MAKE) --no-print-directory lib
+
+compare: setup
+	signoff extract $(CONFIG) $(KIT_CELL)
+	$(VENV)/bin/blstash char --kit $(KIT_CELL) --out build/
 
 views: build
 	cp build/lef/*.lef lef/
 	cp build/spice/*.spice spice/
 	cp build/verilog/*.v verilog/
+	cp build/lib/tt/blstash_tt.lib build/lib/ss/blstash_ss.lib lib/
 
 rules-probe: setup
 	$(VENV)/bin/blstash rules --probe --out build/rules
@@ -70,8 +91,10 @@ check: setup
 	@mkdir -p build
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)
-	@rm -rf build/gds build/lef build/spice build/verilog
-	@$(call timed,build,$(MAKE) --no-print-directory build)
+	@rm -rf build/gds build/lef build/spice build/verilog build/extracted build/lib build/char
+	@$(call timed,cells,$(MAKE) --no-print-directory cells)
+	@$(call timed,lib,$(MAKE) --no-print-directory lib)
+	@$(call timed,compare,$(MAKE) --no-print-directory compare)
 	@$(call timed,signoff,signoff run $(CONFIG))
 
 signoff:

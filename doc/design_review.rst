@@ -2,8 +2,8 @@ Design review table
 ===================
 
 Every finding of the plan's reviews ("Design review of the plan", first and second round),
-the five cases of the second reading of the plan, and the findings on the first built
-cell, each with the case that fails, its severity, the fix or the reason for none, and the
+the five cases of the second reading of the plan, and the findings on the built cells
+and engines, each with the case that fails, its severity, the fix or the reason for none, and the
 test or run that covers it. A part that is not built yet is covered by its row in
 ``signoff/pending``, under the key given. "The signoff run" is
 ``signoff run signoff/blstash.toml`` as ``.ci/run`` calls it.
@@ -90,8 +90,8 @@ Findings of the plan's reviews
      - About 6,500 ngspice runs at 1 s each is 54 minutes on 2 cores.
      - serious
      - One ngspice process a table; stage times measured and kept.
-     - "CI budget" in this folder, from ``.ci/run`` pinned to two cores. No
-       characterisation yet: ``brief:char``.
+     - "CI budget" in this folder, from ``.ci/run`` pinned to two cores, with the
+       characteriser's runs per cell and corner and seconds per run.
    * - R10
      - Sizing needed the full enumeration
      - 25,900 runs a corner per candidate sizing.
@@ -258,3 +258,13 @@ Findings on the first built cell
      - moderate
      - ``template.core_site`` reads SIZE only inside the SITE block.
      - ``tests/test_template.py::test_lef_without_a_core_site_fails``.
+   * - F6
+     - The characteriser's time step followed the input ramp
+     - A slow input (329 ps to 1.26 ns) into 1 fF: the longest time step, a twentieth of
+       the ramp, was longer than the output edge, and the tables' slews came out 46 to 288%
+       above ngspice in signoff's arcs check (bends of ISO to Y and A to Y).
+     - serious
+     - The longest step is a twentieth of the output edge a 3 kohm drive gives the load,
+       at least 1 ps, whatever the ramp.
+     - The signoff run's arcs check (bends at 1 fF); ``tests/test_time_step.py`` against a
+       run with a tenth of the step.

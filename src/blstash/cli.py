@@ -10,7 +10,6 @@ from .errors import BlstashError
 NOT_BUILT = {
     "oracle": "the balloon topology and its oracle",
     "upset": "the SPICE injection engine",
-    "char": "the characteriser",
     "spacing": "placement and spacing",
 }
 
@@ -28,6 +27,76 @@ def _build(args) -> int:
     for n in names:
         paths = library.build_cell(n, out)
         print(f"{n}: " + " ".join(str(p) for p in paths.values()))
+    return 0
+
+
+def _char(args) -> int:
+    import numpy as np
+
+    from . import library, schematic, views
+    from .char import characterise as ch
+    from .char import liberty, spice
+    from .char.engine import pool_size
+
+    kit = list(args.kit or [])
+    if sum((args.all, bool(args.cells), bool(kit))) != 1:
+        raise BlstashError("char: name cells, give --all, or give --kit CELL")
+    corners = spice.pick(args.corner)
+    jobs = args.jobs or pool_size()
+    out, extracted = Path(args.out), Path(args.extracted)
+    runs = out / "char" / "runs"
+    heads = {c.name: liberty.read_cell(ch.kit_lib(c), "sg13g2_inv_1")[0] for c in corners}
+    grid = ch.kit_grid(corners[0])
+    th = ch.thresholds(heads[corners[0].name])
+
+    if kit:
+        subjects = [ch.kit_subject(n, extracted, corners[0]) for n in kit]
+        figures, seconds = ch.characterise(subjects, corners, grid, runs / "kit", jobs, th)
+        failed = False
+        for (name, corner), fig in figures.items():
+            errors = ch.compare(fig, fig.corner)
+            m = ch.medians(errors)
+            print(f"{name} {corner}: median |error| against {ch.kit_lib(fig.corner).name}: "
+                  f"delay {m['delay']:.1%} (signed {m['delay_signed']:+.1%}), slew {m['slew']:.1%} "
+                  f"(signed {m['slew_signed']:+.1%}); {len(seconds[name, corner])} ngspice runs, "
+                  f"{sum(seconds[name, corner]):.1f} s")
+            for e in errors:
+                r = e.relative
+                print(f"  {e.table:28s} median {np.median(r):+.1%}, from {r.min():+.1%} to {r.max():+.1%}")
+            failed |= max(m["delay"], m["slew"]) > ch.KIT_TOLERANCE
+            path = out / "char" / "kit" / corner / f"{name}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            extra = ch.kit_extra(name, fig.corner)
+            path.write_text(liberty.library(f"{name}_{corner}", fig.corner, [(fig, extra)], ch.GENERATOR, th))
+            print(f"wrote {path}")
+        return 1 if failed else 0
+
+    names = sorted(library.CELLS) if args.all else args.cells
+    pairs = [ch.own_subject(n, extracted) for n in names]
+    figures, seconds = ch.characterise([s for s, _ in pairs], corners, grid, runs, jobs, th)
+    extras = {s.name: e for s, e in pairs}
+    for (name, corner), secs in seconds.items():
+        print(f"{name} {corner}: {len(secs)} ngspice runs, {sum(secs):.1f} s, longest {max(secs):.1f} s")
+    for corner in corners:
+        cells = [(figures[s.name, corner.name], extras[s.name]) for s, _ in pairs]
+        if args.all:
+            # where the locked corner's lib pattern looks, under --out in place of build/
+            path = out / corner.lib_path().relative_to("build")
+            name = path.stem
+        else:
+            name = f"{'_'.join(names)}_{corner.name}"
+            path = out / "char" / "lib" / corner.name / f"{name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.library(name, corner, cells, ch.GENERATOR, th))
+        print(f"wrote {path}")
+        if args.all and corner.process == "tt":
+            lib = liberty.read(path)
+            for s, _ in pairs:
+                v = out / "verilog" / f"{s.name}.v"
+                v.parent.mkdir(parents=True, exist_ok=True)
+                nl = library.CELLS[s.name].netlist()
+                v.write_text(views.verilog(nl, ch.specify(lib.one("cell", s.name)), f"lib/{name}.lib"))
+                print(f"wrote {v}")
     return 0
 
 
@@ -54,6 +123,14 @@ def main(argv: list[str] | None = None) -> int:
     r = sub.add_parser("rules", help="the kit rule values the generator uses")
     r.add_argument("--probe", action="store_true", help="have the kit's DRC deck confirm each value")
     r.add_argument("--out", default="build/rules")
+    c = sub.add_parser("char", help="characterise cells into Liberty (and Verilog specify delays)")
+    c.add_argument("cells", nargs="*")
+    c.add_argument("--all", action="store_true", help="every cell: out/lib/CORNER/blstash_CORNER.lib and out/verilog/")
+    c.add_argument("--kit", nargs="+", metavar="CELL", help="kit cells, compared with the kit's own Liberty")
+    c.add_argument("--corner", nargs="+", help="corners of signoff/blstash.limits.toml (default: all)")
+    c.add_argument("--out", default="build/")
+    c.add_argument("--extracted", default="build/extracted", help="where `signoff extract` wrote the netlists")
+    c.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (default: the cores this process may use)")
     for cmd, what in NOT_BUILT.items():
         s = sub.add_parser(cmd, help=f"not built yet: {what}")
         s.add_argument("rest", nargs=argparse.REMAINDER)
@@ -63,6 +140,8 @@ def main(argv: list[str] | None = None) -> int:
             return _build(args)
         if args.cmd == "rules":
             return _rules(args)
+        if args.cmd == "char":
+            return _char(args)
         raise BlstashError(f"{args.cmd}: not built yet ({NOT_BUILT[args.cmd]}; signoff/pending)")
     except BlstashError as e:
         print(f"blstash: error: {e}", file=sys.stderr)

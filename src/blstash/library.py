@@ -15,6 +15,12 @@ def unknown(name: str) -> BlstashError:
     return BlstashError(f"unknown cell {name!r}; the cells that exist: {', '.join(sorted(CELLS))}")
 
 
+def area_um2(name: str) -> float:
+    if name not in CELLS:
+        raise unknown(name)
+    return CELLS[name].SITES * template.site_w() * template.cell_h() / 1e6
+
+
 def build_cell(name: str, out: Path) -> dict[str, Path]:
     """Write out/gds/NAME.gds, out/lef/NAME.lef, out/spice/NAME.spice and out/verilog/NAME.v."""
     from . import schematic

@@ -18,6 +18,13 @@ W_N_ISO, W_P_ISO = 640, 840
 # (0.91 um) is well over one Metal2 pitch of the kit's tech LEF (0.48 um)
 PIN_LEN = 1200
 
+# Liberty: an isolation cell of the switched rows, powered from VDDR while VDDV is off
+LIBERTY = {
+    "pg_types": {"VDDR": "backup_power", "VDDV": "primary_power", "VSS": "primary_ground"},
+    "cell": (("is_isolation_cell", "true"),),
+    "pins": {"ISO": (("isolation_cell_enable_pin", "true"),), "A": (("isolation_cell_data_pin", "true"),)},
+}
+
 
 def _ceil_grid(v: float) -> int:
     g = grid_nm()

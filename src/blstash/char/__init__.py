@@ -1,0 +1,1 @@
+"""The characteriser: Liberty from ngspice runs on the extracted netlists."""

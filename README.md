@@ -19,8 +19,9 @@ VDDR on a Metal2 stripe at x = 0.48 um. Always-on PMOS sit in VDDR NWell islands
 |---|---|---|---|
 | bl_iso_and_x1 | Y = A & !ISO (clamps Y to 0 while ISO = 1; A may float meanwhile) | VDDR, VSS (VDDV rail passes) | 50.80 um2 |
 
+Liberty for tt and ss is in lib/, from the project's own characteriser (doc/characterisation.md).
 Everything else of the plan (switches, retention latches and flip-flops, the oracle, the
-upset and characterisation engines, the routed block) is listed in `signoff/pending`
+upset engine, the routed block) is listed in `signoff/pending`
 with the reason it is open.
 
 ## Set-up
@@ -28,12 +29,13 @@ with the reason it is open.
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module at
 `$PYTHON_EXE`, Magic, Netgen, ngspice, Python 3.12 and `signoff` (below).
 
-Build every cell (GDS, LEF, SPICE, Verilog into `build/`), the main job:
+Build every cell (GDS, LEF, SPICE into `build/`, then `signoff extract` and the
+characteriser for Liberty and the Verilog models), the main job:
 
     make setup && make build
 
-Run the tests (pytest, the kit-deck probe of every rule value, a fresh build, the whole
-sign-off run):
+Run the tests (pytest, the kit-deck probe of every rule value, a fresh build, the
+characteriser's check on sg13g2_and2_1, the whole sign-off run):
 
     make setup && make check
 
@@ -45,6 +47,9 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
 
     blstash build bl_iso_and_x1 --out build/      # one cell
     blstash build --all && make drc lvs pex       # every cell, then signoff's drawn checks
+    blstash char --all                            # Liberty at every corner into build/lib/, Verilog specify
+    blstash char bl_iso_and_x1 --corner tt        # one cell, one corner, into build/char/lib/
+    blstash char --kit sg13g2_and2_1              # a kit cell, compared with the kit's Liberty
     blstash rules                                 # the kit rule values the generator draws with
     blstash rules --probe                         # the kit's DRC deck confirms each of them
     python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"
@@ -68,12 +73,13 @@ not a sign-off.
 
     src/blstash/     the generator: tech.py (kit layers), rules.py (kit rule values),
                      rules_probe.py, template.py, leaves/, cells/ (one file per family),
-                     schematic.py, views.py, library.py, api.py, cli.py
-    lef/ spice/ verilog/   committed views, one folder a view, written by the generator
-                     (`make views`)
+                     schematic.py, views.py, library.py, api.py, cli.py, char/ (the
+                     characteriser and the Liberty writer)
+    lef/ spice/ verilog/ lib/   committed views, one folder a view, written by the
+                     generator and the characteriser (`make views`)
     benches/         ngspice benches that signoff runs; benches/compare/ runs the kit's
                      cells on the same decks
     signoff/         the sign-off configuration, the locked limits and the open list
     tests/           pytest; tests/cases/ holds inputs the project wrote, tests/faults/
                      the planted faults that signoff applies to a copy
-    doc/             review table, datasheet, CI budget
+    doc/             review table, datasheet, characterisation, CI budget

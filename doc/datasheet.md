@@ -3,8 +3,7 @@
 Figures of the built cells against the kit's own, each naming the run that made it. All
 simulated figures are on netlists extracted by `signoff extract` (Magic, C only) with the
 kit's models, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C, res and cap wcs). Liberty
-figures (pin capacitance, leakage per state, internal energy) come with the characteriser
-(pending row `brief:char`).
+figures come from the characteriser ("Characterisation" in doc/characterisation.md).
 
 ## bl_iso_and_x1
 
@@ -50,6 +49,28 @@ tables for sg13g2_and2_1 (typ and slow), interpolated at the same load and at th
 60 ps of 20 to 80% slew, give delays and slews 3 to 7% slower than these runs (A to X
 rising at tt: 111.2 ps in the table, 104.5 ps here).
 
+From Liberty, read at 96.6 ps input slew and 23.4 fF load (the tables' second index of
+each axis). sg13g2_and2_1 is given twice: as the project's engine characterises it, and
+as the kit's Liberty states it.
+
+| figure | corner | bl_iso_and_x1 | sg13g2_and2_1, this engine | sg13g2_and2_1, kit's Liberty |
+|---|---|---|---|---|
+| A to Y delay, rise / fall (ps) | tt | 154.4 / 134.8 | 156.2 / 136.6 (A to X) | 168.2 / 147.2 |
+| | ss | 226.7 / 197.8 | 229.4 / 200.3 | 247.4 / 215.3 |
+| ISO to Y delay, rise / fall (ps) | tt | 187.5 / 159.3 | 159.6 / 142.9 (B to X) | 171.4 / 155.0 |
+| | ss | 280.8 / 239.9 | 238.1 / 208.8 | 254.5 / 225.3 |
+| Y slew, rise / fall (ps) | tt | 104.3 / 78.6 | 104.3 / 78.6 | 105.8 / 80.5 |
+| | ss | 161.8 / 129.9 | 161.8 / 130.0 | 163.1 / 131.4 |
+| input capacitance A / ISO (fF) | tt | 2.24 / 2.67 | 2.35 / 2.39 (A / B) | 2.54 / 2.54 |
+| | ss | 2.17 / 2.57 | 2.28 / 2.29 | 2.38 / 2.37 |
+| leakage, mean of the states (pW) | tt | 172.6 | 126.5 | 137.6 |
+| | ss | 860.8 | 628.4 | 635.4 |
+| leakage, leakiest state (pW) | tt | 192.9 (A & !ISO) | 163.8 (A & B) | 177.2 (A & B) |
+| | ss | 953.9 (A & !ISO) | 846.3 (A & B) | 854.9 (A & B) |
+
+The cell's extra leakage is the ISO inverter's. The engine's check against the kit's
+tables is in doc/characterisation.md, section "Check against the kit".
+
 Where the area goes: the cell is double height, and the always-on island keeps 2.10 um
 (NW.b1 of 1.8 um plus the kit's largest NWell overhang of 0.30 um) from both sides, so
 31.8 um2 are keep-out columns that neighbours' VDDV wells may reach into. The island is
@@ -67,3 +88,4 @@ Runs, all on 2026-12-20:
 | first design | the same two commands in a clone at commit "Views in one folder a view (spice/, verilog/), doc/ the one documents folder", which still holds it |
 | sg13g2_and2_1 | `signoff sim signoff/blstash.toml and2_float --corner CORNER` and `and2_delay` (signoff extracts the kit cell) |
 | worst-point voltages | copies of each run's deck that print the whole sweep |
+| Liberty figures | lib/blstash_tt.lib and lib/blstash_ss.lib as `make lib` wrote them, and build/char/kit/CORNER/sg13g2_and2_1.lib as `make compare` wrote it, at commit "Characteriser, Liberty and Verilog specify for bl_iso_and_x1, checked on sg13g2_and2_1"; the kit's figures from its typ_1p20V_25C and slow_1p08V_125C Liberty |

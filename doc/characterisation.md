@@ -1,0 +1,83 @@
+# Characterisation
+
+Every cell's Liberty comes from blstash's own ngspice runs on the netlist that
+`signoff extract` writes for it (Magic, C only), which is the netlist signoff's arcs
+check simulates again. The kit's device models are loaded the way signoff loads them
+(the corner's sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and
+cornerDIO). The corners are those of the locked specification:
+
+| corner | process | supply | temperature | res, cap | Liberty |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 25 C | typ | lib/blstash_tt.lib (build/lib/tt/) |
+| ss | ss | 1.08 V | 125 C | wcs | lib/blstash_ss.lib (build/lib/ss/) |
+
+`make lib` extracts every cell and runs `blstash char --all`, which writes both libraries
+and the Verilog models, whose specify delays are the tt tables' entry at 96.6 ps and
+23.4 fF. `make views` copies them to lib/ and verilog/, and signoff's rebuilt check
+compares the committed files with a fresh build.
+
+## Method
+
+The tables use the kit's drive-1 indices (TIMING_DELAY_7x7ds1 of its typ Liberty): seven
+input slews from 18.6 ps to 2.51 ns and seven loads from 1 fF to 0.3 pF. Delays are
+taken at 50% of the swing and slews between 20% and 80%, as the Liberty header states.
+The input is a straight ramp, rail to rail, lasting the table slew divided by 0.6.
+
+The side states come from the cell's function. For every input and every level of the
+other inputs, the output either follows the input (an arc, measured on the full table)
+or stays (a quiet toggle, measured on the slew axis at the lightest load). Where several
+side states give the same arc, each table holds the slowest state's entry. One ngspice
+process runs a whole table: the models are loaded once and each point is an
+`alterparam`, `reset` and `tran` with the input rising and then falling. The runs share a
+pool of as many workers as the process has cores, each in its own folder with one
+thread.
+
+| figure | how it is measured |
+|---|---|
+| delay, slew | from the sampled waveforms, per edge |
+| internal energy | energy from the supplies over the edge, less their standing power; the load's C V² is taken off the output's rising edge, as the kit's tables do |
+| input pin energy | the same for a quiet toggle, with a `when` that names the quiet state |
+| pin capacitance | input charge over the swing at the lightest load and fastest slew, every side state; the mean, and the range per edge |
+| leakage | power from every source at the DC operating point of each input state; the cell's figure is their mean |
+
+Each edge must bring the output within 1% of its rail before the next one. A table that
+does not is run again with twice the settling time, at most twice, and then the
+characterisation fails. A failed ngspice run, a missing netlist, a missing or garbled
+output line and a crossing that is not found all stop the run with an error.
+
+## Check against the kit
+
+`make compare` characterises the kit's sg13g2_and2_1 with the same engine and settings,
+from the netlist `signoff extract` writes for it, and compares every entry of its delay
+and slew tables with the kit's Liberty. The engine must land within a median error of
+10% on delays and on slews. Run: `make compare` at commit "Characteriser, Liberty and
+Verilog specify for bl_iso_and_x1, checked on sg13g2_and2_1", 2026-12-20.
+
+| table | tt median (range) | ss median (range) |
+|---|---|---|
+| A to X cell_rise | -1.9% (-9.9 to +1.1%) | -2.3% (-10.6 to 0.0%) |
+| A to X cell_fall | -3.1% (-9.8 to -1.7%) | -2.7% (-9.8 to -0.7%) |
+| A to X rise_transition | -0.9% (-10.4 to -0.6%) | -0.7% (-10.7 to -0.4%) |
+| A to X fall_transition | -1.7% (-8.6 to -1.3%) | -1.0% (-8.0 to -0.9%) |
+| B to X cell_rise | -2.2% (-8.9 to +0.7%) | -2.2% (-9.3 to -0.4%) |
+| B to X cell_fall | -3.6% (-9.5 to -2.0%) | -3.2% (-10.2 to -1.4%) |
+| B to X rise_transition | -0.8% (-9.0 to -0.6%) | -0.6% (-8.6 to -0.4%) |
+| B to X fall_transition | -1.7% (-10.1 to -1.3%) | -1.0% (-9.5 to -0.6%) |
+| median \|error\|, delays | 2.9% | 2.7% |
+| median \|error\|, slews | 1.5% | 0.9% |
+
+The engine is faster than the kit's tables almost everywhere. The largest differences
+(about -10%) are at the fastest input slew, where the kit's own input waveform is not a
+straight ramp. The same engine gives sg13g2_and2_1 an input capacitance of 2.35 fF on A
+at tt (2.54 fF in the kit's Liberty) and a mean leakage of 126 pW (138 pW).
+
+signoff's arcs check simulates bl_iso_and_x1 again at one grid point of every table and
+at the sharp bends, by the library's thresholds and a straight ramp, and passes within 5%
+or 2 ps. It also compares pin capacitance, three leakage states and each pin's rise plus
+fall energy within a factor of 1.35.
+
+## Not characterised yet
+
+Setup, hold, pulse width and the SAVE and RESTORE constraints come with the sequential
+cells; none is built yet. Liberty's ff group holds one state, so it cannot carry the
+balloon, and signoff's logic check will run those cells with SAVE and RESTORE held low.
