@@ -6,21 +6,36 @@ build/ci-times.txt. The whole-run figures are whole-process timings of a fresh c
 main followed by `HOME= bash .ci/run`, a cold set-up each time (empty uv cache, new venv,
 packages fetched again), pinned to cores 0 and 1 as `taskset -c 0,1` pins them.
 
-Runs: commit "One review table (doc/design_review.rst), datasheet of the redrawn iso cell
-against the first design and sg13g2_and2_1, open list without issue numbers, README and
-file heads", two runs on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB,
+Runs: commit "Characteriser, Liberty and Verilog specify for bl_iso_and_x1, checked on
+sg13g2_and2_1", two runs on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB,
 pinned to two cores.
 
 | stage | what it does | run 1 / run 2 (s) |
 |---|---|---|
-| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 28 / 24 |
-| pytest | `make test` (176 tests, one KLayout DRC run of three rules, one gdsfactory import, four ngspice runs of the iso_and_float measure) | 58 / 42 |
-| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 35 rules | 25 / 22 |
-| build | `make build`: every cell's GDS, LEF, SPICE, Verilog | 0 / 0 |
-| signoff | `signoff run signoff/blstash.toml` whole: drc 29 / 24, abutment 43 / 39, spec 16 / 12, faults 13 / 13 of it | 58 / 53 |
-| whole `.ci/run` | wall time, median of the two (min to max) | 156 (143 to 169) |
+| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 19 / 22 |
+| pytest | `make test` (324 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures and the engine) | 56 / 47 |
+| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 35 rules | 23 / 21 |
+| cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 0 / 0 |
+| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss | 40 / 40 |
+| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 25 / 35 |
+| signoff | `signoff run signoff/blstash.toml` whole | 46 / 47 |
+| whole `.ci/run` | wall time, median of the two (min to max) | 213 (209 to 216) |
 
-The ngspice runs today are signoff's: the iso_and_float bench at tt and ss (one DC sweep
-of 23 to 26 points each, under a second each) and the same two again in a copy with the
-plain-inverter fault planted. The characteriser (pending row `brief:char`) adds its own runs per cell and
-corner, and this table is renewed then with the runs per cell and the seconds per run.
+The characteriser runs one ngspice process a table, two at a time on two cores:
+
+| cell | corner | ngspice runs | what they are | seconds, all runs (run 1 / run 2) | longest run |
+|---|---|---|---|---|---|
+| bl_iso_and_x1 | tt | 5 | A to Y and ISO to Y tables (49 points, both edges), two quiet toggles (7 slews), leakage (4 states) | 38.2 / 33.9 | 14.6 / 12.2 |
+| bl_iso_and_x1 | ss | 5 | the same | 29.7 / 32.5 | 10.8 / 13.8 |
+| sg13g2_and2_1 | tt | 5 | A to X and B to X tables, two quiet toggles, leakage | 19.8 / 28.7 | |
+| sg13g2_and2_1 | ss | 5 | the same | 19.8 / 29.8 | |
+
+A table of 49 points takes 6 to 15 s. The points at the lightest load cost most, because
+the longest time step follows the output edge (1 ps there) over the whole input ramp (up
+to 4.2 ns). The signoff run also simulates: the iso_and_float bench at tt and ss, the
+same two in a copy with the plain-inverter fault planted, and its own arcs, logic and
+leakage decks for bl_iso_and_x1.
+
+At these rates a library of 10 combinational cells at two corners is about 10 minutes of
+characterisation on two cores. The sequential cells add constraint searches, which start
+from the neighbouring point's bracket and are limited by a count of steps.
