@@ -36,6 +36,6 @@ to 4.2 ns). The signoff run also simulates: the iso_and_float bench at tt and ss
 same two in a copy with the plain-inverter fault planted, and its own arcs, logic and
 leakage decks for bl_iso_and_x1.
 
-At these rates a library of 10 combinational cells at two corners is about 10 minutes of
+At these rates a library of 10 combinational cells at two corners would take about 6 minutes of
 characterisation on two cores. The sequential cells add constraint searches, which start
 from the neighbouring point's bracket and are limited by a count of steps.
