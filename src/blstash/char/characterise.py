@@ -3,7 +3,6 @@ comparison with the kit's own Liberty."""
 from __future__ import annotations
 
 import os
-import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 from ..errors import BlstashError, KitError
 from . import cell as cellmod
 from . import liberty
-from .engine import Grid, Subject, parallel
+from .engine import Grid, Subject, parallel, subckt_ports
 from .measure import Thresholds
 from .spice import Corner
 
@@ -140,12 +139,7 @@ def kit_subject(name: str, extracted: Path, corner: Corner) -> Subject:
         else:
             raise BlstashError(f"{kit_lib(corner)}: {name} pin {pin.name} is {direction}, not input or output")
     path = extracted / f"{name}.spice"
-    if not path.is_file():
-        raise BlstashError(f"{path}: no such netlist (run `signoff extract signoff/blstash.toml {name}`)")
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", path.read_text(), re.M | re.I)
-    if not m:
-        raise BlstashError(f"{path}: no .subckt {name}")
-    rest = [p for p in m.group(1).split() if p not in inputs + outputs]
+    rest = [p for p in subckt_ports(path, name) if p not in inputs + outputs]
     grounds = tuple(p for p in rest if p == "VSS")
     powers = tuple(p for p in rest if p != "VSS")
     return Subject(name, path, tuple(inputs), tuple(outputs), function, grounds, powers).with_ports()

@@ -31,6 +31,15 @@ LEAST_STEP = 1e-12
 DRIVE_GUESS = 3e3
 
 
+def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
+    if not netlist.is_file():
+        raise BlstashError(f"{netlist}: no such netlist (run `signoff extract signoff/blstash.toml {name}`)")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    if not m:
+        raise BlstashError(f"{netlist}: no .subckt {name}")
+    return tuple(m.group(1).split())
+
+
 @dataclass(frozen=True)
 class Subject:
     """A cell as the characteriser sees it: the extracted netlist and its pins."""
@@ -45,12 +54,7 @@ class Subject:
 
     def with_ports(self) -> "Subject":
         """The same, with the port order of the netlist's .subckt line."""
-        if not self.netlist.is_file():
-            raise BlstashError(f"{self.netlist}: no such netlist (run `signoff extract signoff/blstash.toml {self.name}`)")
-        m = re.search(rf"^\.subckt\s+{re.escape(self.name)}\s+(.*)$", self.netlist.read_text(), re.M | re.I)
-        if not m:
-            raise BlstashError(f"{self.netlist}: no .subckt {self.name}")
-        ports = tuple(m.group(1).split())
+        ports = subckt_ports(self.netlist, self.name)
         known = set(self.inputs + self.outputs + self.grounds + self.powers)
         if set(ports) != known:
             raise BlstashError(f"{self.netlist}: ports {sorted(ports)} differ from the cell's {sorted(known)}")
