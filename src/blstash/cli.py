@@ -45,9 +45,8 @@ def _char(args) -> int:
     jobs = args.jobs or pool_size()
     out, extracted = Path(args.out), Path(args.extracted)
     runs = out / "char" / "runs"
-    heads = {c.name: liberty.read_cell(ch.kit_lib(c), "sg13g2_inv_1")[0] for c in corners}
     grid = ch.kit_grid(corners[0])
-    th = ch.thresholds(heads[corners[0].name])
+    th = ch.thresholds(liberty.read_cell(ch.kit_lib(corners[0]), "sg13g2_inv_1")[0])
 
     if kit:
         subjects = [ch.kit_subject(n, extracted, corners[0]) for n in kit]

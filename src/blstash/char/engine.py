@@ -89,8 +89,12 @@ def _source_lines(subject: Subject, moving: str, side: dict) -> list[str]:
     return lines
 
 
+def _probes(subject: Subject, moving: str) -> list[str]:
+    return [f"v({p})" for p in (moving, *subject.outputs)] + [f"i(V{p})" for p in (*subject.powers, moving)]
+
+
 def _deck(subject: Subject, corner: Corner, title: str, moving: str, side: dict, loaded: str | None,
-          runs: list[tuple[float, float, float, float, float]], th: Thresholds) -> str:
+          runs: list[tuple[float, float, float, float, float]]) -> str:
     """runs: (ramp, load, t1, tstop, tmax) for each point; point k writes p<k>.txt."""
     lines = [f"* blstash char: {title}", *model_lines(corner),
              f".param t0={_num(START)} ramp=1e-11 t1=1e-9 cload=1e-15",
@@ -99,7 +103,7 @@ def _deck(subject: Subject, corner: Corner, title: str, moving: str, side: dict,
              *_source_lines(subject, moving, side)]
     for out in subject.outputs:
         lines.append(f"C{out} {out} 0 {{cload}}" if out == loaded else f"C{out} {out} 0 1e-15")
-    probes = [f"v({p})" for p in (moving, *subject.outputs)] + [f"i(V{p})" for p in (*subject.powers, moving)]
+    probes = _probes(subject, moving)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for k, (ramp, load, t1, tstop, tmax) in enumerate(runs):
         lines += [f"alterparam ramp={_num(ramp)}", f"alterparam cload={_num(load)}", f"alterparam t1={_num(t1)}",
@@ -154,20 +158,15 @@ class Edges:
     fall: dict = field(default_factory=dict)    # input falling
 
 
+def _delivered(w, source: str, start: float, stop: float) -> float:
+    """Charge a source delivers in [start, stop], less its standing current over it."""
+    t, current = w["time"], -w[f"i(v{source.lower()})"]
+    standing = 0.5 * (measure.value_at(t, current, start) + measure.value_at(t, current, stop))
+    return measure.charge(t, current, start, stop) - standing * (stop - start)
+
+
 def _energy(w, subject: Subject, vdd: float, start: float, stop: float) -> float:
-    """Energy the supplies give in [start, stop], less their standing power over it."""
-    total = 0.0
-    for p in subject.powers:
-        current = -w[f"i(v{p.lower()})"]
-        standing = 0.5 * (measure.value_at(w["time"], current, start) + measure.value_at(w["time"], current, stop))
-        total += vdd * (measure.charge(w["time"], current, start, stop) - standing * (stop - start))
-    return total
-
-
-def _input_charge(w, pin: str, start: float, stop: float) -> float:
-    current = -w[f"i(v{pin.lower()})"]
-    standing = 0.5 * (measure.value_at(w["time"], current, start) + measure.value_at(w["time"], current, stop))
-    return measure.charge(w["time"], current, start, stop) - standing * (stop - start)
+    return sum(vdd * _delivered(w, p, start, stop) for p in subject.powers)
 
 
 def _read_point(w, subject: Subject, moving: str, outputs: dict, vdd: float, plan, th: Thresholds) -> Edges:
@@ -187,7 +186,7 @@ def _read_point(w, subject: Subject, moving: str, outputs: dict, vdd: float, pla
             e = measure.edge(t, vin, vout, 0.0, vdd, rising, out_rising, start, stop, th)
             window[out] = (out_rising, e)
         window["energy"] = _energy(w, subject, vdd, start, stop)
-        window["charge"] = _input_charge(w, moving, start, stop)
+        window["charge"] = _delivered(w, moving, start, stop)
     return edges
 
 
@@ -201,10 +200,10 @@ def sweep(subject: Subject, corner: Corner, folder: Path, moving: str, side: dic
     rising then falling, the other inputs held at `side`."""
     runs = _plan(points, th, stretch)
     title = f"{subject.name} {moving} with {logic.when(side) or 'no side inputs'}, {corner.name}"
-    deck = _deck(subject, corner, title, moving, side, loaded, runs, th)
+    deck = _deck(subject, corner, title, moving, side, loaded, runs)
     files = [f"p{k}.txt" for k in range(len(runs))]
     run(folder, deck, files)
-    names = [f"v({p})" for p in (moving, *subject.outputs)] + [f"i(V{p})" for p in (*subject.powers, moving)]
+    names = _probes(subject, moving)
     found = []
     for k, plan in enumerate(runs):
         w = read_wrdata(folder / files[k], names)
