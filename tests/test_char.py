@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from blstash.char import characterise, engine, liberty, spice
+from blstash.char import cell, characterise, engine, liberty, spice
 from blstash.char.engine import Grid, Subject
 from blstash.char.measure import Thresholds
 from blstash.errors import BlstashError
@@ -55,6 +55,39 @@ def test_resistor_cell_gives_the_rc_delay_and_slew(tt, kit_grid, tmp_path):
     assert edges.rise["charge"] == pytest.approx(load * tt.vdd, rel=0.02)
     assert edges.fall["charge"] == pytest.approx(-load * tt.vdd, rel=0.02)
     assert edges.rise["energy"] == pytest.approx(0.0, abs=1e-18)
+
+
+# sweep of an ideal switch inverter
+
+SWITCHES = """.subckt made_inv A Y VDD VSS
+.model made_up sw vt=-0.6 vh=0 ron=1k roff=1e12
+.model made_down sw vt=0.6 vh=0 ron=1k roff=1e12
+S1 VDD Y VSS A made_up
+S2 Y VSS A VSS made_down
+C1 Y VSS {inner:g}
+.ends
+"""
+
+
+def test_switch_inverter_energy_is_the_inner_cv2(tt, kit_grid, tmp_path):
+    inner, load = 10e-15, kit_grid.loads[1]
+    path = tmp_path / "made_inv.spice"
+    path.write_text(SWITCHES.format(inner=inner))
+    subject = Subject("made_inv", path, ("A",), ("Y",), {"Y": "!A"}, ("VSS",), ("VDD",)).with_ports()
+
+    (edges,) = engine.sweep_settled(subject, tt, tmp_path / "run", "A", {}, {"Y": -1}, "Y",
+                                    [(0, 0, kit_grid.slews[0], load)], Thresholds())
+
+    # the supply charges inner and load on the output's rise (the input's fall), and
+    # gives nothing on its fall; Liberty's rise_power takes the load's share off
+    cv2 = tt.vdd ** 2
+    assert edges.fall["energy"] == pytest.approx((inner + load) * cv2, rel=0.02)
+    assert edges.rise["energy"] == pytest.approx(0.0, abs=0.01 * inner * cv2)
+    grid = Grid((kit_grid.slews[0],), (load,))
+    fig = cell.assemble(subject, tt, grid, {("arc", "A", "Y", (), False): [edges], ("leakage",): {}})
+    timing = fig.timings["A", "Y"]
+    assert timing.worst("rise_power")[0, 0] == pytest.approx(inner * cv2, rel=0.05)
+    assert timing.worst("fall_power")[0, 0] == pytest.approx(0.0, abs=0.01 * inner * cv2)
 
 
 def test_unsettled_cell_fails_after_every_retry(tt, kit_grid, tmp_path, monkeypatch):

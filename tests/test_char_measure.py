@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from blstash.char import measure
+from blstash.char import engine, measure
 from blstash.char.measure import MeasureError, Thresholds
 
 RC = 1e-9
@@ -134,3 +135,31 @@ def test_worst_and_largest_of_nothing_raise():
 def test_worst_of_different_shapes_raises():
     with pytest.raises(MeasureError, match="different shapes"):
         measure.worst([np.zeros((2, 2)), np.zeros((2, 3))])
+
+
+# settling tolerance
+
+@pytest.mark.parametrize("target", [0.0, 1.2])
+def test_settled_just_inside_and_just_past_the_tolerance(target):
+    t = np.array([0.0, 1e-9])
+    tolerance = engine.SETTLED * 1.2
+    for sign in (1, -1):
+        inside = np.full(2, target + sign * 0.99 * tolerance)
+        past = np.full(2, target + sign * 1.01 * tolerance)
+        assert measure.settled(t, inside, target, 1e-9, tolerance)
+        assert not measure.settled(t, past, target, 1e-9, tolerance)
+
+
+def test_point_whose_output_stops_short_of_its_rail_is_not_settled():
+    vdd, t1, tstop = 1.2, 1e-9, 2e-9
+    t = np.linspace(0, tstop, 2001)
+    vin = np.interp(t, [0, 0.1e-9, 0.11e-9, t1, t1 + 0.01e-9], [0, 0, vdd, vdd, 0])
+    # the output rises, then falls only to 1.5% of vdd by the end
+    vout = np.interp(t, [0, 0.2e-9, 0.4e-9, t1, t1 + 0.3e-9, tstop], [0, 0, vdd, vdd, 0.015 * vdd, 0.015 * vdd])
+    zero = np.zeros_like(t)
+    w = {"time": t, "v(a)": vin, "v(y)": vout, "i(vvdd)": zero, "i(va)": zero}
+    subject = engine.Subject("made", Path("made.spice"), ("A",), ("Y",), {"Y": "A"}, ("VSS",), ("VDD",))
+    with pytest.raises(engine.NotSettled):
+        engine._read_point(w, subject, "A", {"Y": 1}, vdd, (0.01e-9, 1e-15, t1, tstop, 1e-12), Thresholds())
+    vout[-1] = vout[-2] = 0.005 * vdd
+    engine._read_point(w, subject, "A", {"Y": 1}, vdd, (0.01e-9, 1e-15, t1, tstop, 1e-12), Thresholds())
