@@ -5,9 +5,9 @@ cell the library plans but has not built yet raises NotBuilt, naming its pending
 """
 from __future__ import annotations
 
+from .balloon import RECOVER
 from .errors import BlstashError
 
-RECOVER = (2, 3, 4)
 LATCH_DRIVES = (1,)
 SWITCH_DRIVES = (1, 2, 4)
 ISO_KINDS = ("and", "or")
