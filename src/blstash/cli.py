@@ -8,7 +8,6 @@ from pathlib import Path
 from .errors import BlstashError
 
 NOT_BUILT = {
-    "oracle": "the balloon topology and its oracle",
     "upset": "the SPICE injection engine",
     "spacing": "placement and spacing",
 }
@@ -99,6 +98,41 @@ def _char(args) -> int:
     return 0
 
 
+def _oracle(args) -> int:
+    import json
+
+    from . import balloon
+    from .char.engine import pool_size
+    from .oracle import claims, derive, lists, report
+
+    if (args.cell is None) == (args.recover is None):
+        raise BlstashError("oracle: give either a cell or --recover N")
+    try:
+        recover = balloon.check_recover(args.recover) if args.cell is None else balloon.recover_of(args.cell)
+    except (ValueError, BlstashError) as e:
+        raise BlstashError(f"oracle: {e}") from None
+    jobs = args.jobs or pool_size()
+    if jobs < 1:
+        raise BlstashError(f"oracle: jobs={jobs}: at least 1")
+    if args.derive:
+        if args.lists:
+            raise BlstashError("oracle: --derive takes no --lists")
+        text, same = derive.report(recover, jobs)
+        print(text)
+        return 0 if same else 1
+
+    b = balloon.balloon(recover)
+    node_lists = lists.read(Path(args.lists), b) if args.lists else ()
+    r = claims.run(b, node_lists, jobs)
+    name = args.cell or f"balloon_r{recover}"
+    print(report.text(r, args.cell or f"balloon recover {recover}"))
+    out = Path(args.out) / "oracle" / f"{name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(report.to_json(r, args.cell), indent=1) + "\n")
+    print(f"wrote {out}")
+    return 0 if r.passed else 1
+
+
 def _rules(args) -> int:
     from . import rules
     if args.probe:
@@ -130,6 +164,13 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--out", default="build/")
     c.add_argument("--extracted", default="build/extracted", help="where `signoff extract` wrote the netlists")
     c.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (default: the cores this process may use)")
+    o = sub.add_parser("oracle", help="prove a balloon's upset and write claims by explicit search and z3")
+    o.add_argument("cell", nargs="?", help="a cell that holds a balloon (bl_rlat_r2_x1 ...)")
+    o.add_argument("--recover", type=int, help="the balloon of this many upsets (2 to 4), without a cell")
+    o.add_argument("--lists", help="a file of node lists: each one's verdict in both stored states")
+    o.add_argument("--derive", action="store_true", help="rank the family of wirings and search the least TG set")
+    o.add_argument("--out", default="build/", help="out/oracle/NAME.json")
+    o.add_argument("-j", "--jobs", type=int, default=0, help="search processes (default: the cores this process may use)")
     for cmd, what in NOT_BUILT.items():
         s = sub.add_parser(cmd, help=f"not built yet: {what}")
         s.add_argument("rest", nargs=argparse.REMAINDER)
@@ -141,6 +182,8 @@ def main(argv: list[str] | None = None) -> int:
             return _rules(args)
         if args.cmd == "char":
             return _char(args)
+        if args.cmd == "oracle":
+            return _oracle(args)
         raise BlstashError(f"{args.cmd}: not built yet ({NOT_BUILT[args.cmd]}; signoff/pending)")
     except BlstashError as e:
         print(f"blstash: error: {e}", file=sys.stderr)
