@@ -7,11 +7,13 @@
 #   make build           cells, then lib
 #   make compare         characterise the kit's sg13g2_and2_1 the same way and compare its
 #                        tables with the kit's Liberty (median error of delays and slews)
+#   make oracle          prove each balloon's claims (recover 2, 3 and 4; RECOVER=4 for one)
+#                        by explicit search and z3: build/oracle/balloon_rN.json
 #   make views           build, then copy the views that are committed (lef/, spice/, verilog/, lib/)
 #   make drc lvs pex     signoff's checks of the drawn cells (signoff runs them; nothing here parses)
 #   make test            pytest alone
-#   make check           the test command: pytest, the rules probe, a fresh build, compare,
-#                        the whole signoff run
+#   make check           the test command: pytest, the oracle, the rules probe, a fresh
+#                        build, compare, the whole signoff run
 #   make signoff         the whole sign-off run
 # Python 3.12: pyenv's build on the machine image; PY312=... names another.
 PY312   ?= /root/.pyenv/versions/3.12.1/bin/python3.12
@@ -26,7 +28,7 @@ CONFIG  := signoff/blstash.toml
 UV_PIN      := uv==0.9.30
 IHP_GF      := ihp-gdsfactory==2.0.1
 
-.PHONY: setup lock cells lib build compare views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock cells lib build compare oracle views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -62,6 +64,16 @@ compare: setup
 	signoff extract $(CONFIG) $(KIT_CELL)
 	$(VENV)/bin/blstash char --kit $(KIT_CELL) --out build/
 
+# the balloons `make oracle` proves; the paper's QNU lists go with recover 4
+RECOVER ?= 2 3 4
+PAPER_LISTS := tests/cases/r4_paper_qnu.txt
+
+oracle: setup
+	@rc=0; for n in $(RECOVER); do \
+	  lists=; [ $$n = 4 ] && lists="--lists $(PAPER_LISTS)"; \
+	  $(VENV)/bin/blstash oracle --recover $$n $$lists --out build/ || rc=1; \
+	done; exit $$rc
+
 views: build
 	cp build/lef/*.lef lef/
 	cp build/spice/*.spice spice/
@@ -90,6 +102,7 @@ timed = t0=$$(date +%s); $(2); rc=$$?; echo "$(1) $$(( $$(date +%s) - t0 )) s" |
 check: setup
 	@mkdir -p build
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
+	@$(call timed,oracle,$(MAKE) --no-print-directory oracle)
 	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)
 	@rm -rf build/gds build/lef build/spice build/verilog build/extracted build/lib build/char
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
