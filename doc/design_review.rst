@@ -268,3 +268,54 @@ Findings on the first built cell
        at least 1 ps, whatever the ramp.
      - The signoff run's arcs check (bends at 1 fF); ``tests/test_time_step.py`` against a
        run with a tenth of the step.
+
+Findings on the balloon oracle
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - O1
+     - The paper's (N - 1) x 8 rule holds only for some wirings
+     - One loop of eight with cross offset 1 or 3, and eight of the sixteen 16-CE wirings,
+       fail at two nodes (for offset 1, two adjacent wrong nodes each keep a wrong input).
+     - serious
+     - recover 2 and 3 take the wiring that the oracle ranks first (offsets 5, and 5, 7),
+       with the least TG set whose writes complete; ``balloon.py`` holds them and the
+       derivation exits non-zero if they differ.
+     - ``blstash oracle --recover N --derive``; ``make oracle`` in CI (every claim for
+       recover 2, 3 and 4); the pytest cases of a wiring that fails at two nodes.
+   * - O2
+     - Five-node upsets fail in the 24-CE balloon
+     - 72 sets of five nodes fail in each stored state, for example N1, N2, N3, N9 and
+       N17; the paper's text explains failure by a whole loop of eight.
+     - high
+     - None in the topology: recover 4 claims four nodes, not five. The sets are written
+       to ``build/oracle/CELL.json`` for placement to spread.
+     - ``make oracle`` (the minimal failing sets, both methods set by set). Larger
+       minimal sets are not exported: ``case:oracle_larger_minimal_sets``.
+   * - O3
+     - CE11's TG fights an ungated CE at the start of a write
+     - The paper gates CE1, CE3, CE9 and CE17 only, so while N10 and N2 still hold the
+       old value CE11 drives N11 against its TG.
+     - medium
+     - The oracle takes the fight as X. The write still completes because CE11 holds once
+       N10 changes. SPICE sizing must show the TG winning at ss, or CE11 is gated.
+     - ``make oracle`` (the write claim); not built: ``case:tg_fight_ce11``.
+   * - O4
+     - A cut CE input can leave the upset claim passing
+     - With CE2's loop input (N1) cut instead of its input from N23, every upset of up
+       to four nodes still recovers.
+     - medium
+     - None needed. The loop claim then fails, because the outer loop no longer holds a
+       trap, and 982 five-node sets fail instead of 72. The planted fault cuts the input
+       from N23, which makes five four-node sets fail.
+     - The ``ce_input_cut`` fault in the signoff run (``FAIL upsets_recover``); the
+       other cut by a run of the oracle on a patched copy.

@@ -20,9 +20,13 @@ VDDR on a Metal2 stripe at x = 0.48 um. Always-on PMOS sit in VDDR NWell islands
 | bl_iso_and_x1 | Y = A & !ISO (clamps Y to 0 while ISO = 1; A may float meanwhile) | VDDR, VSS (VDDV rail passes) | 50.80 um2 |
 
 Liberty for tt and ss is in lib/, from the project's own characteriser (doc/characterisation.md).
-Everything else of the plan (switches, retention latches and flip-flops, the oracle, the
-upset engine, the routed block) is listed in `signoff/pending`
-with the reason it is open.
+
+The balloon's topology for recover 2, 3 and 4 exists, with its oracle: a switch-level
+model decided by explicit search and by z3, which proves that every upset of up to
+`recover` nodes recovers in both stored states and every write completes, and lists the
+failing sets that placement must spread (doc/oracle.md). No balloon is drawn yet.
+Everything else of the plan (switches, retention latches and flip-flops, the upset
+engine, the routed block) is listed in `signoff/pending` with the reason it is open.
 
 ## Set-up
 
@@ -34,8 +38,8 @@ characteriser for Liberty and the Verilog models), the main job:
 
     make setup && make build
 
-Run the tests (pytest, the kit-deck probe of every rule value, a fresh build, the
-characteriser's check on sg13g2_and2_1, the whole sign-off run):
+Run the tests (pytest, the oracle's claims, the kit-deck probe of every rule value, a
+fresh build, the characteriser's check on sg13g2_and2_1, the whole sign-off run):
 
     make setup && make check
 
@@ -50,11 +54,17 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
     blstash char --all                            # Liberty at every corner into build/lib/, Verilog specify
     blstash char bl_iso_and_x1 --corner tt        # one cell, one corner, into build/char/lib/
     blstash char --kit sg13g2_and2_1              # a kit cell, compared with the kit's Liberty
+    blstash oracle --recover 4                    # the balloon's claims, both methods; exit 1 if one fails
+    blstash oracle bl_rlat_r2_x1 --lists FILE     # a cell's balloon, each listed set in both states;
+                                                  # build/oracle/CELL.json holds the failing sets
+    blstash oracle --recover 3 --derive           # rank the wirings of 16 CEs, search the least TG set
+    make oracle                                   # recover 2, 3 and 4, with the paper's lists for 4
     blstash rules                                 # the kit rule values the generator draws with
     blstash rules --probe                         # the kit's DRC deck confirms each of them
     python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"
 
-A name the library does not have is an error that lists the cells that exist (exit 2).
+A name the library does not have is an error that lists the cells that exist (exit 2), and
+so is a recover outside 2 to 4.
 The Python API returns gdsfactory Components; a value the library does not offer raises
 ValueError naming the allowed values, and a cell of the plan that is not built yet raises
 `blstash.api.NotBuilt`.
@@ -74,7 +84,9 @@ not a sign-off.
     src/blstash/     the generator: tech.py (kit layers), rules.py (kit rule values),
                      rules_probe.py, template.py, leaves/, cells/ (one file per family),
                      schematic.py, views.py, library.py, api.py, cli.py, char/ (the
-                     characteriser and the Liberty writer)
+                     characteriser and the Liberty writer), balloon.py (the balloon's
+                     topology), oracle/ (its explicit search and z3 proofs)
+    tools/           qnu_lists.py, which writes the paper's QNU lists into tests/cases/
     lef/ spice/ verilog/ lib/   committed views, one folder a view, written by the
                      generator and the characteriser (`make views`)
     benches/         ngspice benches that signoff runs; benches/compare/ runs the kit's
@@ -82,4 +94,4 @@ not a sign-off.
     signoff/         the sign-off configuration, the locked limits and the open list
     tests/           pytest; tests/cases/ holds inputs the project wrote, tests/faults/
                      the planted faults that signoff applies to a copy
-    doc/             review table, datasheet, characterisation, CI budget
+    doc/             review table, datasheet, characterisation, oracle, CI budget
