@@ -18,7 +18,7 @@ RECOVER = (2, 3, 4)
 LOOP = 8
 
 # cross-input offsets, one a loop: CE at position i of loop k takes position i + offset
-# of loop k-1; 5 into the outer loop and 7 (one back) into each later one, as the paper
+# of loop k-1; 5 into the outer loop and 7 (one back) into each later one, as in the paper
 PAPER_OFFSETS = (5, 7, 7)
 
 # Q, the TG-written nodes and the clock-gated CEs. recover 4 is the paper's (CE11 is not
