@@ -119,6 +119,7 @@ def test_failing_set_is_decided_past_the_limit():
     # one settled path to !D decides before the search that the limit bounds
     u = search.upset(search.Network(balloon(2)), (1, 2, 3), 0, limit=1)
     assert not u.recovered
+    assert (u.states, u.depth) == (0, 0)
 
 
 # writes

@@ -26,7 +26,7 @@ class Upset:
     nodes: tuple[int, ...]
     d: int
     recovered: bool
-    states: int                # states visited, both phases
+    states: int                # states of the full search, both phases; 0 if the first path decides
     depth: int                 # deepest state of the forced phase, in steps from the upset
     witness: int | None        # a reachable state from which the stored one is not reachable
 
@@ -97,7 +97,7 @@ def upset(net: Network, nodes: tuple[int, ...], d: int, limit: int | None = None
     held = net.settle(start, forced)
     end = net.settle(held) if held is not None else None
     if end is not None and end != stored:
-        return Upset(tuple(nodes), d, False, 2, -1, end)
+        return Upset(tuple(nodes), d, False, 0, 0, end)
 
     try:
         forced_phase = _reach([start], lambda v: net.moves(v, forced), limit)
