@@ -149,8 +149,8 @@ states by both methods (the `make oracle` run of recover 4).
 The paper's Section IV argues from those eleven lists, grouped into four cases, and takes
 a worst case in each. The oracle decides all 10,626 sets of four nodes instead, and it
 agrees with the paper's conclusion. In the cases the paper walks through, the nodes it
-says the errors reach are the closure of the set: N10, N11 and N12 for N1, N2, N3 and N9
-(Case 2), N11 for N1, N9, N2 and N10 (Case 3), and N2, N10, N18, N11, N19 and N20 for N1,
+says the errors reach are the closure of the set: none beyond the set for N1, N2, N3 and
+N4 (Case 1), N10, N11 and N12 for N1, N2, N3 and N9 (Case 2), N11 for N1, N9, N2 and N10 (Case 3), and N2, N10, N18, N11, N19 and N20 for N1,
 N9, N17 and N23 (Case 4). The paper's reason for recovery in each, that the inputs of CE1,
 CE9, CE17 or CE23 stay right, is the absence of a trap.
 
