@@ -195,7 +195,3 @@ def _claims(r: Report) -> list[Claim]:
         Claim("methods_agree", agree, f"explicit search and z3 give the same verdict on {compared} "
               "set and state pairs" if agree else "explicit search and z3 differ, or one is undecided"),
     ]
-
-
-def _names(nodes) -> str:
-    return "{" + ", ".join(f"N{k}" for k in nodes) + "}"
