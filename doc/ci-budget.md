@@ -6,20 +6,28 @@ build/ci-times.txt. The whole-run figures are whole-process timings of a fresh c
 main followed by `HOME= bash .ci/run`, a cold set-up each time (empty uv cache, new venv,
 packages fetched again), pinned to cores 0 and 1 as `taskset -c 0,1` pins them.
 
-Runs: commit "Characteriser, Liberty and Verilog specify for bl_iso_and_x1, checked on
-sg13g2_and2_1", two runs on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB,
-pinned to two cores.
+Runs: two runs on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB, pinned to
+two cores. Run 1 is of commit "doc/oracle.md: the paper's Case 1 against the closure" and
+run 2 of the next, "QNU lists head names the paper's full title; an unused helper
+removed", which changes no figure. A short pytest run shared the two cores with part of
+run 1, so run 2 is the quieter of the two.
 
 | stage | what it does | run 1 / run 2 (s) |
 |---|---|---|
-| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 19 / 22 |
-| pytest | `make test` (324 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures and the engine) | 56 / 47 |
-| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 35 rules | 23 / 21 |
+| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 22 / 24 |
+| pytest | `make test` (480 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures and the engine, the oracle on 8- and 16-CE balloons) | 69 / 43 |
+| oracle | `make oracle`: the balloon's claims for recover 2, 3 and 4 by explicit search and z3, two processes | 149 / 74 |
+| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 35 rules | 32 / 16 |
 | cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 0 / 0 |
-| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss | 40 / 40 |
-| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 25 / 35 |
-| signoff | `signoff run signoff/blstash.toml` whole | 46 / 47 |
-| whole `.ci/run` | wall time, median of the two (min to max) | 213 (209 to 216) |
+| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss | 47 / 32 |
+| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 35 / 23 |
+| signoff | `signoff run signoff/blstash.toml` whole; its faults item alone took 180 / 108 s, most of it the recover-4 oracle on the clean and the patched copy | 217 / 131 |
+| whole `.ci/run` | wall time, median of the two (min to max) | 463 (347 to 578) |
+
+The oracle's recover-4 run dominates its stage: every set of one to five of the 24 nodes
+in both stored states (110,908 searches) and 182 z3 queries. On one core it takes a median
+of 144 s (doc/oracle.md). It runs twice more inside the signoff run, for the
+`ce_input_cut` fault, where the patched copy stops after the sets of four nodes.
 
 The characteriser runs one ngspice process a table, two at a time on two cores:
 
