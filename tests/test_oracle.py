@@ -361,6 +361,26 @@ def test_rank_of_recover_2():
     assert derive.choose(2, derive.rank(2)) == (5,)
 
 
+def test_rank_with_an_undecided_search_fails(monkeypatch):
+    # a search past its limit must stop the ranking, not count as a recovered set
+    upset = search.upset
+    monkeypatch.setattr(search, "upset", lambda net, nodes, d: upset(net, nodes, d, limit=1))
+    with pytest.raises(proof.Undecided, match="state limit"):
+        derive.rank(2)
+
+
+def test_missing_rlimit_count_after_a_query_fails(monkeypatch):
+    model = proof.Model(balloon(2), 0, 7)
+    model.decide((1,), proof.Proof(7))
+
+    class NoCount:
+        def keys(self):
+            return []
+    monkeypatch.setattr(model.solver, "statistics", lambda: NoCount())
+    with pytest.raises(BlstashError, match="no rlimit count"):
+        model.decide((1,), proof.Proof(7))
+
+
 def test_family_keeps_one_polarity():
     for recover in (2, 3):
         for offsets in derive.family(recover):

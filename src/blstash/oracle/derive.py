@@ -5,6 +5,7 @@ import itertools
 
 from ..balloon import LOOP, PAPER_OFFSETS, WRITE, Balloon, balloon, ring
 from . import search
+from .proof import Undecided
 from .claims import explicit
 
 
@@ -22,8 +23,13 @@ def rank(recover: int, jobs: int = 1) -> list[tuple[tuple[int, ...], list[int]]]
     rows = []
     for offsets in family(recover):
         b = Balloon(recover, ring(offsets), q=1, written=(1,), gated=())
-        rows.append((offsets, [len(explicit(b, size, 0, jobs).failing)
-                               for size in range(1, recover + 2)]))
+        counts = []
+        for size in range(1, recover + 2):
+            found = explicit(b, size, 0, jobs)
+            if found.undecided:
+                raise Undecided(f"offsets {offsets}: {found.undecided[0][1]}")
+            counts.append(len(found.failing))
+        rows.append((offsets, counts))
     return rows
 
 

@@ -43,6 +43,7 @@ class Model:
         self.upset = {k: z3.Bool(f"u{k}") for k in nodes}
         value = [{k: z3.Bool(f"v{t}_{k}") for k in nodes} for t in range(steps + 1)]
         trap = {k: z3.Bool(f"trap{k}") for k in nodes}
+        self.asked = False
         self.solver = z3.Solver()
         self.solver.set("rlimit", RLIMIT)
         add = self.solver.add
@@ -70,11 +71,16 @@ class Model:
     def _used(self) -> int:
         # the solver's count is cumulative; its limit applies to each query
         stats = self.solver.statistics()
-        return int(stats.get_key_value("rlimit count")) if "rlimit count" in stats.keys() else 0
+        if "rlimit count" in stats.keys():
+            return int(stats.get_key_value("rlimit count"))
+        if self.asked:
+            raise BlstashError("z3 gave no rlimit count after a query")
+        return 0
 
     def _check(self, proof: Proof, *assumptions) -> bool:
         before = self._used()
         result = self.solver.check(*assumptions)
+        self.asked = True
         proof.queries += 1
         proof.rlimit = max(proof.rlimit, self._used() - before)
         if result == z3.unknown:
