@@ -86,3 +86,30 @@ class Canvas:
                     c.add_polygon([(p.x, p.y) for p in s.dpolygon.each_point_hull()],
                                   layer=(info.layer, info.datatype))
         return c
+
+
+class Frame:
+    """A canvas seen through a mirror: x -> x0 + x (x0 - x with flip_x), y -> y (height - y
+    with a height given). Drawing calls take and return the frame's own coordinates, so
+    that one drawer serves both halves of a cell."""
+
+    def __init__(self, cv: Canvas, x0: int = 0, flip_x: bool = False, height: int | None = None):
+        self.cv, self.x0, self.flip_x, self.height = cv, x0, flip_x, height
+
+    def x(self, v: int) -> int:
+        return self.x0 - v if self.flip_x else self.x0 + v
+
+    def y(self, v: int) -> int:
+        return v if self.height is None else self.height - v
+
+    def box(self, x0: int, y0: int, x1: int, y1: int) -> tuple[int, int, int, int]:
+        xs, ys = sorted((self.x(x0), self.x(x1))), sorted((self.y(y0), self.y(y1)))
+        return xs[0], ys[0], xs[1], ys[1]
+
+    def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int, purpose: str = "drawing"):
+        self.cv.rect(layer, *self.box(x0, y0, x1, y1), purpose=purpose)
+        return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+    def pin(self, net: str, layer: str, x0: int, y0: int, x1: int, y1: int):
+        self.cv.pin(net, layer, *self.box(x0, y0, x1, y1))
+        return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)

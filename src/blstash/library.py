@@ -4,11 +4,11 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import template, views
-from .cells import iso
+from .cells import hdrsw, iso
 from .errors import BlstashError
 
 # name -> cell family module (each has NAME, netlist(), layout())
-CELLS = {iso.NAME: iso}
+CELLS = {iso.NAME: iso, hdrsw.NAME: hdrsw}
 
 
 def unknown(name: str) -> BlstashError:

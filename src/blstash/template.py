@@ -5,8 +5,8 @@ import functools
 import re
 
 from . import rules, tech
-from .canvas import Canvas, nm
-from .errors import KitError
+from .canvas import Canvas, grid_nm, nm
+from .errors import BlstashError, KitError
 
 SITE_NAME = "bl_site"
 RAIL_W = 440          # design choice: the kit cells' rail width, so our rails join theirs
@@ -110,6 +110,23 @@ def stripe_via(cv: Canvas, yc: int) -> tuple[int, int, int, int]:
     x = stripe_x()
     cv.rect("Via1", x - a // 2, yc - a // 2, x + a // 2, yc + a // 2)
     return (x - p // 2, yc - p // 2, x + p // 2, yc + p // 2)
+
+
+def stripe_vias(cv, y0: int, y1: int) -> int:
+    """A column of Via1s, V1.b apart and centred, on the VDDR stripe between the edges of
+    a Metal1 pad that spans y0 .. y1 under it (end caps V1.c1). Returns how many."""
+    a, b, e = nm("V1.a"), nm("V1.b"), nm("V1.c1")
+    n = (y1 - y0 - 2 * e - a) // (a + b) + 1
+    if n < 1:
+        raise BlstashError(f"a Metal1 pad {y1 - y0} nm tall holds no Via1")
+    span = n * a + (n - 1) * b
+    g = grid_nm()
+    start = y0 + (y1 - y0 - span) // 2 // g * g
+    x = stripe_x()
+    for k in range(n):
+        y = start + k * (a + b)
+        cv.rect("Via1", x - a // 2, y, x + a // 2, y + a)
+    return n
 
 
 def site_lef() -> str:

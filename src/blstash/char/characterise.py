@@ -77,7 +77,8 @@ def own_subject(name: str, extracted: Path) -> tuple[Subject, liberty.Extra]:
     subject = Subject(name, extracted / f"{name}.spice", nl.inputs, nl.outputs, dict(nl.function), grounds, powers)
     lib = mod.LIBERTY
     extra = liberty.Extra(area=library.area_um2(name), pg_types=lib["pg_types"], related_power=nl.power,
-                          related_ground="VSS", cell_attrs=lib.get("cell", ()), pin_attrs=lib.get("pins", {}))
+                          related_ground="VSS", cell_attrs=lib.get("cell", ()), pin_attrs=lib.get("pins", {}),
+                          pg_attrs=lib.get("pg_attrs", {}))
     return subject.with_ports(), extra
 
 

@@ -186,6 +186,7 @@ class Extra:
     related_ground: str
     cell_attrs: tuple = ()             # (name, value) pairs
     pin_attrs: dict = field(default_factory=dict)     # pin -> (name, value) pairs
+    pg_attrs: dict = field(default_factory=dict)      # pg pin -> (name, value) pairs
 
 
 def _row(values) -> str:
@@ -243,7 +244,8 @@ def cell(fig: Figures, extra: Extra) -> list[str]:
         w = when(state)
         lines += ["    leakage_power () {", f"      value : {leak[w]:.6g};", f'      when : "{w}";', "    }"]
     for pg in (*s.powers, *s.grounds):
-        lines += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};", f"      pg_type : {extra.pg_types[pg]};", "    }"]
+        lines += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};", f"      pg_type : {extra.pg_types[pg]};",
+                  *[f"      {k} : {v};" for k, v in extra.pg_attrs.get(pg, ())], "    }"]
     for out in s.outputs:
         lines += [f"    pin ({out}) {{", "      direction : output;", f'      function : "{s.function[out]}";',
                   f"      related_power_pin : {extra.related_power};", f"      related_ground_pin : {extra.related_ground};",
