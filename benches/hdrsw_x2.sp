@@ -35,6 +35,7 @@ let ack_after_gate_ps = min(gate_fall, gate_rise) * 1e12
 let wake_ns = wake * 1e9
 let sleep_ack_fall_ps = sleep_ack_fall * 1e12
 let sleep_ack_rise_ps = sleep_ack_rise * 1e12
-print ack_after_gate_ps wake_ns sleep_ack_fall_ps sleep_ack_rise_ps
+let wake_peak_ma = vecmax(-i(vvddr)) * 1e3
+print ack_after_gate_ps wake_ns sleep_ack_fall_ps sleep_ack_rise_ps wake_peak_ma
 .endc
 .end

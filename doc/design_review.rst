@@ -48,7 +48,8 @@ Findings of the plan's reviews
        mid-rail and the wait never ends.
      - serious
      - Every phase ends at a stated time, with a stated load on VDDV.
-     - Not built: ``blstash:spec:retention_kept``, ``brief:cell:bl_hdrsw_x2``.
+     - Not built: ``blstash:spec:retention_kept``. The switch it needs is built; its off
+       current is the ``hdrsw_x2_off_current`` row (12.6 nA at ss).
    * - R4
      - Retention bench passes without a working restore
      - A slave that keeps its state at a few hundred mV of VDDV gives Q = saved with
@@ -117,8 +118,13 @@ Findings of the plan's reviews
      - 24 um of switch cannot meet 125 ohm
      - The channel alone is 122 to 127 ohm at ss, before contacts and vias.
      - medium
-     - About 27 um of switch, many contacts on wide straps.
-     - Not built: ``brief:cell:bl_hdrsw_x2``, ``blstash:spec:hdrsw_x2_on_resistance``.
+     - 34.2 um in six fingers as tall as the template allows; 45 drain contacts, 48 source
+       contacts and 14 Via1s to the stripe leave 2.7 ohm to the wires.
+     - The ``hdrsw_x2_on_resistance`` row in the signoff run on the netlist extracted with
+       wire resistance (63.6 ohm at tt, 92.1 at ss). ``tests/test_hdrsw_hand.py``: the
+       bench within 5% of the hand estimate (one device's resistance times width over the
+       extracted fingers and wires) at tt and ss, and the wake into 10 pF between once
+       and twice ron C ln 20.
    * - R14
      - Floating-input rule held for the iso cell only
      - A latch with a plain inverter on D drew 9.7 uA from VDDR at tt with D at 0.60 V.
@@ -319,3 +325,36 @@ Findings on the balloon oracle
        from N23, which makes five four-node sets fail.
      - The ``ce_input_cut`` fault in the signoff run (``FAIL upsets_recover``); the
        other cut by a run of the oracle on a patched copy.
+
+Findings on the header switch
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - Liberty's sleep leakage leaves out the switch's off current
+     - signoff's arcs check holds VDDV at VDD in every state, so a Liberty that stated
+       SLEEP = 1 leakage with VDDV at 0 (13.6 nW at ss from the off current) would differ
+       from its run (0.98 nW) by far more than its factor of 1.35.
+     - medium
+     - None in the cell. Liberty states leakage as signoff simulates it; the off current
+       into a collapsed VDDV is a locked row and a datasheet figure.
+     - ``hdrsw_x2_off_current`` in the signoff run; the gap stands in
+       ``signoff/pending`` as ``brief:liberty:bl_hdrsw_x2_sleep_leakage`` (a 'tool:' row).
+   * - H2
+     - No check bounds the switch's current density
+     - Into 10 pF the wake draws up to 6.46 mA at tt through drain columns 0.16 um wide and
+       the 0.44 um VDDV rail, and the steady current at 50 mV is about 0.8 mA at tt; no
+       check here reads the kit's current-density limits for Metal1.
+     - medium
+     - Not fixed yet: the limits must come from the kit, and the block's own VDDV grid
+       sets the steady current of each switch.
+     - ``case:hdrsw_current_density`` in ``signoff/pending``.

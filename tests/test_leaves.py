@@ -6,7 +6,7 @@ import pytest
 from blstash import rules, tech
 from blstash.canvas import Canvas
 from blstash.errors import BlstashError
-from blstash.leaves.mos import mos_row
+from blstash.leaves.mos import contact_ys, mos_row
 
 # rule values of a made-up kit, in um; the row below has Cnt.f 0.11 + Cnt.a 0.16 + Cnt.f
 # 0.11 = 380 nm of diffusion between two gates
@@ -81,3 +81,10 @@ def test_equal_widths_split_at_the_diffusion_centre(kit):
 def test_widths_must_match_the_gates(kit):
     with pytest.raises(BlstashError, match="3 widths for a row of 2 gates"):
         mos_row(Canvas("t"), "n", 0, 0, [640, 640, 740], ["A", "B", "C"])
+
+
+def test_a_diffusion_too_narrow_for_a_contact_is_named(kit):
+    # Cnt.a plus Cnt.c on both sides is the least that holds one
+    assert len(contact_ys(0, 160 + 2 * 70)) == 1
+    with pytest.raises(BlstashError, match="holds no contact"):
+        contact_ys(0, 160 + 2 * 70 - 5)

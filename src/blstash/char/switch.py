@@ -141,3 +141,35 @@ def ohm_um(corner: Corner, width_um: float, folder: Path) -> float:
     if value <= 0:
         raise BlstashError(f"{folder}/run.sp: ohm_um {value} is not above zero")
     return value
+
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$", re.M)
+
+
+def bench(deck: Path, netlist: Path, corner: Corner, folder: Path) -> dict[str, float]:
+    """Run a bench deck on a netlist at a corner as plain ngspice (the kit's models, the
+    netlist included in place of signoff's) and return every "name = number" it prints."""
+    try:
+        title, *body = deck.read_text().splitlines()
+    except FileNotFoundError:
+        raise BlstashError(f"{deck}: no such bench") from None
+    if not netlist.is_file():
+        raise BlstashError(f"{netlist}: no such netlist")
+    text = "\n".join([title, *model_lines(corner), f".include {netlist.resolve()}", *body, ""])
+    log = run(folder, text, [])
+    found = {name: number(value, f"{folder}/run.out") for name, value in FIGURE.findall(log)}
+    if not found:
+        raise BlstashError(f"{folder}/run.sp: printed no figures")
+    return found
+
+
+def hand(netlist: Path, corner: Corner, folder: Path) -> dict[str, float]:
+    """The on-resistance by hand: resistance times width of one finger-wide device, over
+    the extracted fingers and wires. Also the channel alone and the wires' share."""
+    network = read(netlist.read_text(), str(netlist))
+    widths = sorted({round(w, 3) for _, _, w in network.fingers})
+    per_um = ohm_um(corner, widths[len(widths) // 2], folder)
+    total = resistance(network, per_um)
+    channel = per_um / network.width_um
+    return {"ohm_um": per_um, "width_um": network.width_um, "channel_ohm": channel,
+            "wires_ohm": total - channel, "ron_ohm": total}

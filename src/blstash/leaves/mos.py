@@ -44,7 +44,7 @@ def contact_ys(y0: int, w: int) -> list[tuple[int, int]]:
     a, b, c = nm("Cnt.a"), nm("Cnt.b"), nm("Cnt.c")
     n = (w - 2 * c - a) // (a + b) + 1
     if n < 1:
-        raise ValueError(f"a {w} nm wide diffusion holds no contact")
+        raise BlstashError(f"a {w} nm wide diffusion holds no contact")
     span = (n - 1) * (a + b) + a
     g = grid_nm()
     start = y0 + ((w - span) // 2) // g * g

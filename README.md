@@ -18,15 +18,18 @@ VDDR on a Metal2 stripe at x = 0.48 um. Always-on PMOS sit in VDDR NWell islands
 | cell | function | supplies | area |
 |---|---|---|---|
 | bl_iso_and_x1 | Y = A & !ISO (clamps Y to 0 while ISO = 1; A may float meanwhile) | VDDR, VSS (VDDV rail passes) | 50.80 um2 |
+| bl_hdrsw_x2 | header switch VDDR to VDDV, off while SLEEP = 1; SLEEP_ACK follows SLEEP after the switch's gate | VDDR, VDDV (switched), VSS | 79.83 um2 |
 
 Liberty for tt and ss is in lib/, from the project's own characteriser (doc/characterisation.md).
+doc/datasheet.md gives each cell's figures; bl_hdrsw_x2 is 92 ohm on and leaks 12.6 nA off
+at ss.
 
 The balloon's topology for recover 2, 3 and 4 exists, with its oracle: a switch-level
 model decided by explicit search and by z3, which proves that every upset of up to
 `recover` nodes recovers in both stored states and every write completes, and lists the
 failing sets that placement must spread (doc/oracle.md). No balloon is drawn yet.
-Everything else of the plan (switches, retention latches and flip-flops, the upset
-engine, the routed block) is listed in `signoff/pending` with the reason it is open.
+Everything else of the plan (switches of drive 1 and 4, retention latches and flip-flops,
+the upset engine, the routed block) is listed in `signoff/pending` with the reason it is open.
 
 ## Set-up
 
@@ -50,6 +53,7 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
 ## Use
 
     blstash build bl_iso_and_x1 --out build/      # one cell
+    blstash build bl_hdrsw_x2 --out build/        # the header switch, drive 2
     blstash build --all && make drc lvs pex       # every cell, then signoff's drawn checks
     blstash char --all                            # Liberty at every corner into build/lib/, Verilog specify
     blstash char bl_iso_and_x1 --corner tt        # one cell, one corner, into build/char/lib/
@@ -62,6 +66,9 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
     blstash rules                                 # the kit rule values the generator draws with
     blstash rules --probe                         # the kit's DRC deck confirms each of them
     python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"
+    python -c "import blstash; c = blstash.header_switch(drive=2); c.write_gds('sw.gds')"
+    .venv/bin/python tools/hdrsw_hand.py          # after make lib: the switch's on-resistance
+                                                  # by hand against its bench
 
 A name the library does not have is an error that lists the cells that exist (exit 2), and
 so is a recover outside 2 to 4.
@@ -86,7 +93,8 @@ not a sign-off.
                      schematic.py, views.py, library.py, api.py, cli.py, char/ (the
                      characteriser and the Liberty writer), balloon.py (the balloon's
                      topology), oracle/ (its explicit search and z3 proofs)
-    tools/           qnu_lists.py, which writes the paper's QNU lists into tests/cases/
+    tools/           qnu_lists.py, which writes the paper's QNU lists into tests/cases/;
+                     hdrsw_hand.py, the header switch's hand check
     lef/ spice/ verilog/ lib/   committed views, one folder a view, written by the
                      generator and the characteriser (`make views`)
     benches/         ngspice benches that signoff runs; benches/compare/ runs the kit's

@@ -1,7 +1,7 @@
 # Characterisation
 
 Every cell's Liberty comes from blstash's own ngspice runs on the netlist that
-`signoff extract` writes for it (Magic, C only), which is the netlist signoff's arcs
+`signoff extract` writes for it (Magic, C only; for bl_hdrsw_x2 with wire resistance), which is the netlist signoff's arcs
 check simulates again. The kit's device models are loaded the way signoff loads them
 (the corner's sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and
 cornerDIO). The corners are those of the locked specification:
@@ -75,6 +75,18 @@ signoff's arcs check simulates bl_iso_and_x1 again at one grid point of every ta
 at the sharp bends, by the library's thresholds and a straight ramp, and passes within 5%
 or 2 ps. It also compares pin capacitance, three leakage states and each pin's rise plus
 fall energy within a factor of 1.35.
+
+## Header switches
+
+bl_hdrsw_x2 has one arc, SLEEP to SLEEP_ACK, characterised like any buffer with VDDV held
+at VDD, as signoff's logic and arcs checks hold it. Its Liberty marks it a coarse-grain
+switch cell (`switch_cell_type`), SLEEP its switch pin, VDDR its primary power and VDDV an
+internal power pin with `switch_function : "!SLEEP"` and `pg_function : "VDDR"`. OpenSTA
+and Yosys read it in signoff's liberty check. Because VDDV is held at VDD, the leakage
+states leave out the switch's own off current into a collapsed VDDV; the bench
+hdrsw_x2 measures that current against its locked row. The switch's one table takes
+about 65 s a corner on one core, against 15 s for the iso cell's longest table
+(`make lib`, 2026-12-20).
 
 ## Not characterised yet
 

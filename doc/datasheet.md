@@ -4,6 +4,8 @@ Figures of the built cells against the kit's own, each naming the run that made 
 simulated figures are on netlists extracted by `signoff extract` (Magic, C only) with the
 kit's models, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C, res and cap wcs). Liberty
 figures come from the characteriser ("Characterisation" in doc/characterisation.md).
+bl_hdrsw_x2 is extracted with wire resistance as well, because its straps count in its
+on-resistance.
 
 ## bl_iso_and_x1
 
@@ -89,3 +91,77 @@ Runs, all on 2026-12-20:
 | sg13g2_and2_1 | `signoff sim signoff/blstash.toml and2_float --corner CORNER` and `and2_delay` (signoff extracts the kit cell) |
 | worst-point voltages | copies of each run's deck that print the whole sweep |
 | Liberty figures | lib/blstash_tt.lib and lib/blstash_ss.lib as `make lib` wrote them, and build/char/kit/CORNER/sg13g2_and2_1.lib as `make compare` wrote it, at commit "Characteriser, Liberty and Verilog specify for bl_iso_and_x1, checked on sg13g2_and2_1"; the kit's figures from its typ_1p20V_25C and slow_1p08V_125C Liberty |
+
+## bl_hdrsw_x2
+
+A header switch from the always-on supply VDDR to the switched rail VDDV, off while
+SLEEP = 1. SLEEP_ACK repeats SLEEP once the switch's gate has moved, so a chain of
+switches (SLEEP_ACK to the next SLEEP) turns on one after another. The kit has no power
+switch, so there is no kit cell to compare with.
+
+| pin | direction | function |
+|---|---|---|
+| SLEEP | input, always-on | 1 turns the switch off |
+| SLEEP_ACK | output, always-on | SLEEP, taken from the switch's gate |
+| VDDR | supply | always-on 1.2 V: the switch's source and body, the buffers' supply |
+| VDDV | supply, switched | the switch's drain, on the centre rail |
+| VSS | ground | both outer rails |
+
+The switch is one sg13_lv_pmos of six fingers, each 5.70 um wide (34.2 um, L = 0.13 um),
+on one Activ that crosses the VDDV rail. Its drains run through under the rail and join
+it; its sources stop short of the rail and join Metal1 straps under the VSS rails, each
+tied to the VDDR stripe by a column of seven Via1s. Every finger ends on GatPoly bars
+above and below. Two inverters drive the lower bar from SLEEP, and two more take SLEEP_ACK
+from the upper bar, which follows the driver only through the fingers. The buffers have
+sg13g2_and2_1's widths (first stage 0.64/0.84 um, second 0.74/1.12 um). All PMOS sit in
+one VDDR island with its own ntap; VDDV supplies no device.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| area (um2) | 79.83 (10.56 x 7.56 um, 22 sites) | | |
+| wiring capacitance (fF) | 12.52 | | |
+| on-resistance, 50 mV across, SLEEP = 0 (ohm) | 63.6 | 92.1 | 125 or less |
+| off current into VDDV at 0 V, SLEEP = 1 (nA) | 1.11 | 12.6 | 20 or less |
+| gate to SLEEP_ACK, least of both edges (ps) | 116.5 | 177.7 | 0 or more |
+| SLEEP to SLEEP_ACK into 2 fF, fall / rise (ps) | 250.2 / 291.8 | 377.0 / 428.2 | |
+| VDDV wake into 10 pF, SLEEP at VDD/2 to VDDV at 95% (ns) | 2.95 | 4.51 | |
+| largest VDDR current during that wake (mA) | 6.46 | 3.66 | |
+
+The wake takes about 1.6 times ron C ln 20, the time a resistor of ron would take: the
+switch starts in saturation, where it passes 6.46 mA at tt against VDD / ron = 18.9 mA,
+and the two buffers add their delay. The on-resistance limit leaves 26% in hand at ss.
+
+The on-resistance by hand: one sg13_lv_pmos of one finger's width, fully on with 50 mV
+across, gives the resistance times width; each extracted finger is then that divided by
+its width, and the network of the extracted wires between the VDDR and VDDV pins is
+solved with it.
+
+| corner | resistance times width (ohm um) | channel alone (ohm) | wires (ohm) | by hand (ohm) | bench (ohm) |
+|---|---|---|---|---|---|
+| tt | 2082 | 60.9 | 2.7 | 63.6 | 63.6 |
+| ss | 3059 | 89.4 | 2.7 | 92.1 | 92.1 |
+
+From Liberty, at 96.6 ps input slew and 23.4 fF load:
+
+| figure | tt | ss |
+|---|---|---|
+| SLEEP to SLEEP_ACK delay, rise / fall (ps) | 368.0 / 446.1 | 542.5 / 622.5 |
+| SLEEP_ACK slew, rise / fall (ps) | 116.1 / 282.9 | 172.5 / 347.2 |
+| SLEEP capacitance (fF) | 2.76 | 2.66 |
+| leakage, SLEEP = 0 / SLEEP = 1 (pW) | 819.0 / 201.3 | 1339.1 / 978.2 |
+
+Liberty's leakage is taken with VDDV held at VDD, as signoff's check of it takes it, so it
+leaves out the switch's own off current into a collapsed VDDV; that current is the off
+current above (signoff/pending, brief:liberty:bl_hdrsw_x2_sleep_leakage). SLEEP_ACK falls
+slowly because it follows the gate, whose 34.2 um of PMOS the second inverter discharges.
+
+Runs, all on 2026-12-20, at commit "bl_hdrsw_x2: header fingers leaf, the cell with its
+buffers, views, Liberty switch attributes and the hdrsw_x2 bench" with the bench's peak
+current line added:
+
+| figures | run |
+|---|---|
+| area, wiring capacitance | `signoff run signoff/blstash.toml`, figures bl_hdrsw_x2.area_um2 and bl_hdrsw_x2.wiring_fF |
+| bench figures | `signoff sim signoff/blstash.toml hdrsw_x2 --corner CORNER` |
+| by hand | `.venv/bin/python tools/hdrsw_hand.py` after `make lib`; `tests/test_hdrsw_hand.py` repeats it on a fresh build |
+| Liberty figures | lib/blstash_tt.lib and lib/blstash_ss.lib as `make lib` wrote them |
