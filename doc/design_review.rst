@@ -121,8 +121,8 @@ Findings of the plan's reviews
      - 34.2 um in six fingers as tall as the template allows; 45 drain contacts, 48 source
        contacts and 14 Via1s to the stripe leave 2.7 ohm to the wires.
      - The ``hdrsw_x2_on_resistance`` row in the signoff run on the netlist extracted with
-       wire resistance (63.6 ohm at tt, 92.1 at ss). ``tests/test_hdrsw_hand.py``: the
-       bench within 5% of the hand estimate (one device's resistance times width over the
+       wire resistance (63.6 ohm at tt, 92.1 at ss). ``tests/test_hdrsw_estimate.py``: the
+       bench within 5% of the estimate (one device's resistance times width over the
        extracted fingers and wires) at tt and ss, and the wake into 10 pF between once
        and twice ron C ln 20.
    * - R14

@@ -12,7 +12,7 @@ NAME = "bl_hdrsw_x2"
 # and the buffers
 SITES = 22
 # design choice: six fingers as tall as the template allows, so sources sit at both ends
-# and the on-resistance at ss keeps a quarter of its limit in hand
+# and the on-resistance at ss stays a quarter under its limit
 FINGERS = 6
 # Buffer widths (design choice): each pair's output stage as sg13g2_and2_1's output
 # inverter, its first stage as that cell's NAND2 devices.

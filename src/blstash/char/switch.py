@@ -1,5 +1,5 @@
-"""A header switch's on-resistance by hand: the kit PMOS's resistance times width from one
-device, spread over the fingers and wires of the extracted netlist."""
+"""A header switch's on-resistance estimated without its bench: the kit PMOS's resistance
+times width from one device, spread over the fingers and wires of the extracted netlist."""
 from __future__ import annotations
 
 import re
@@ -163,8 +163,8 @@ def bench(deck: Path, netlist: Path, corner: Corner, folder: Path) -> dict[str, 
     return found
 
 
-def hand(netlist: Path, corner: Corner, folder: Path) -> dict[str, float]:
-    """The on-resistance by hand: resistance times width of one finger-wide device, over
+def estimate(netlist: Path, corner: Corner, folder: Path) -> dict[str, float]:
+    """The on-resistance from the resistance times width of one finger-wide device, over
     the extracted fingers and wires. Also the channel alone and the wires' share."""
     network = read(netlist.read_text(), str(netlist))
     widths = sorted({round(w, 3) for _, _, w in network.fingers})

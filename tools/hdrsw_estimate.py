@@ -1,8 +1,8 @@
-"""The on-resistance of bl_hdrsw_x2 by hand against its bench, and the wake into the
+"""The on-resistance of bl_hdrsw_x2 estimated from one device against its bench, and the wake into the
 bench's load against the RC estimate, at every corner. Run after `make lib`, which leaves
 the extracted netlist in build/extracted/.
 
-    .venv/bin/python tools/hdrsw_hand.py
+    .venv/bin/python tools/hdrsw_estimate.py
 """
 from __future__ import annotations
 
@@ -23,15 +23,15 @@ def main() -> int:
     rows = []
     try:
         for corner in spice.pick(None):
-            folder = Path("build/hand") / corner.name
-            by_hand = switch.hand(NETLIST, corner, folder / "device")
+            folder = Path("build/estimate") / corner.name
+            estimate = switch.estimate(NETLIST, corner, folder / "device")
             figures = switch.bench(DECK, NETLIST, corner, folder / "bench")
             rc = figures["ron_ohm"] * LOAD_F * math.log(1 / (1 - WAKE_SHARE)) * 1e9
-            rows.append((corner.name, by_hand, figures, rc))
+            rows.append((corner.name, estimate, figures, rc))
     except (BlstashError, KeyError) as e:
-        print(f"hdrsw_hand: error: {e}", file=sys.stderr)
+        print(f"hdrsw_estimate: error: {e}", file=sys.stderr)
         return 1
-    print("| corner | ohm um | channel | wires | by hand | bench | wake | R C ln 20 | wake / R C ln 20 |")
+    print("| corner | ohm um | channel | wires | estimate | bench | wake | R C ln 20 | wake / R C ln 20 |")
     print("|---|---|---|---|---|---|---|---|---|")
     for name, h, f, rc in rows:
         print(f"| {name} | {h['ohm_um']:.0f} | {h['channel_ohm']:.1f} | {h['wires_ohm']:.1f} | "

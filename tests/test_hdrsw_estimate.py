@@ -38,7 +38,7 @@ parasitics = "rc"
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """The cell built and extracted with wire resistance in a folder of its own, then the
-    bench and the hand estimate at every corner."""
+    bench and the estimate from one device at every corner."""
     root = tmp_path_factory.mktemp("hdrsw")
     blstash = Path(sys.executable).parent / "blstash"
     subprocess.run([str(blstash), "build", CELL, "--out", str(root / "build")], check=True,
@@ -54,7 +54,7 @@ def runs(tmp_path_factory):
 
     def one(corner):
         folder = root / corner.name
-        return corner.name, (switch.hand(netlist, corner, folder / "device"),
+        return corner.name, (switch.estimate(netlist, corner, folder / "device"),
                              switch.bench(REPO / "benches" / "hdrsw_x2.sp", netlist, corner, folder / "bench"))
 
     with ThreadPoolExecutor(2) as pool:
@@ -62,11 +62,11 @@ def runs(tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_on_resistance_matches_the_hand_estimate(runs, corner):
-    by_hand, bench = runs[corner]
-    assert bench["ron_ohm"] == pytest.approx(by_hand["ron_ohm"], rel=0.05)
+def test_on_resistance_matches_the_estimate(runs, corner):
+    estimate, bench = runs[corner]
+    assert bench["ron_ohm"] == pytest.approx(estimate["ron_ohm"], rel=0.05)
     # the wires are a small part, never the larger
-    assert 0 < by_hand["wires_ohm"] < by_hand["channel_ohm"] / 4
+    assert 0 < estimate["wires_ohm"] < estimate["channel_ohm"] / 4
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

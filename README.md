@@ -67,8 +67,8 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
     blstash rules --probe                         # the kit's DRC deck confirms each of them
     python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"
     python -c "import blstash; c = blstash.header_switch(drive=2); c.write_gds('sw.gds')"
-    .venv/bin/python tools/hdrsw_hand.py          # after make lib: the switch's on-resistance
-                                                  # by hand against its bench
+    .venv/bin/python tools/hdrsw_estimate.py      # after make lib: the switch's on-resistance
+                                                  # from one device against its bench
 
 A name the library does not have is an error that lists the cells that exist (exit 2), and
 so is a recover outside 2 to 4.
@@ -94,7 +94,7 @@ not a sign-off.
                      characteriser and the Liberty writer), balloon.py (the balloon's
                      topology), oracle/ (its explicit search and z3 proofs)
     tools/           qnu_lists.py, which writes the paper's QNU lists into tests/cases/;
-                     hdrsw_hand.py, the header switch's hand check
+                     hdrsw_estimate.py, the header switch's on-resistance from one device
     lef/ spice/ verilog/ lib/   committed views, one folder a view, written by the
                      generator and the characteriser (`make views`)
     benches/         ngspice benches that signoff runs; benches/compare/ runs the kit's

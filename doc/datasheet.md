@@ -131,12 +131,12 @@ The wake takes about 1.6 times ron C ln 20, the time a resistor of ron would tak
 switch starts in saturation, where it passes 6.46 mA at tt against VDD / ron = 18.9 mA,
 and the two buffers add their delay. The on-resistance limit leaves 26% in hand at ss.
 
-The on-resistance by hand: one sg13_lv_pmos of one finger's width, fully on with 50 mV
+The on-resistance estimated without the bench: one sg13_lv_pmos of one finger's width, fully on with 50 mV
 across, gives the resistance times width; each extracted finger is then that divided by
 its width, and the network of the extracted wires between the VDDR and VDDV pins is
 solved with it.
 
-| corner | resistance times width (ohm um) | channel alone (ohm) | wires (ohm) | by hand (ohm) | bench (ohm) |
+| corner | resistance times width (ohm um) | channel alone (ohm) | wires (ohm) | estimate (ohm) | bench (ohm) |
 |---|---|---|---|---|---|
 | tt | 2082 | 60.9 | 2.7 | 63.6 | 63.6 |
 | ss | 3059 | 89.4 | 2.7 | 92.1 | 92.1 |
@@ -163,5 +163,5 @@ current line added:
 |---|---|
 | area, wiring capacitance | `signoff run signoff/blstash.toml`, figures bl_hdrsw_x2.area_um2 and bl_hdrsw_x2.wiring_fF |
 | bench figures | `signoff sim signoff/blstash.toml hdrsw_x2 --corner CORNER` |
-| by hand | `.venv/bin/python tools/hdrsw_hand.py` after `make lib`; `tests/test_hdrsw_hand.py` repeats it on a fresh build |
+| estimate | `.venv/bin/python tools/hdrsw_estimate.py` after `make lib`; `tests/test_hdrsw_estimate.py` repeats it on a fresh build |
 | Liberty figures | lib/blstash_tt.lib and lib/blstash_ss.lib as `make lib` wrote them |
