@@ -142,3 +142,39 @@ def test_ohm_um_is_the_same_at_two_widths(tmp_path):
 def test_ohm_um_is_lower_at_tt_than_at_ss(tmp_path):
     tt, ss = spice.pick(["tt", "ss"], LIMITS)
     assert switch.ohm_um(tt, 2, tmp_path / "tt") < switch.ohm_um(ss, 2, tmp_path / "ss")
+
+
+# bench and estimate inputs
+
+def test_bench_needs_its_deck_and_netlist(tmp_path):
+    tt, = spice.pick(["tt"], LIMITS)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(EXTRACTED)
+    with pytest.raises(BlstashError, match="no such bench"):
+        switch.bench(tmp_path / "none.sp", netlist, tt, tmp_path / "a")
+    with pytest.raises(BlstashError, match="no such netlist"):
+        switch.bench(REPO / "benches" / "hdrsw_x2.sp", tmp_path / "none.spice", tt, tmp_path / "b")
+
+
+def test_bench_that_prints_nothing_fails(tmp_path):
+    tt, = spice.pick(["tt"], LIMITS)
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("quiet: a deck that prints no figure\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* nothing\n")
+    with pytest.raises(BlstashError, match="printed no figures"):
+        switch.bench(deck, netlist, tt, tmp_path / "run")
+
+
+def test_estimate_needs_the_netlist(tmp_path):
+    tt, = spice.pick(["tt"], LIMITS)
+    with pytest.raises(BlstashError, match="no such netlist"):
+        switch.estimate(tmp_path / "none.spice", tt, tmp_path / "run")
+
+
+def test_estimate_of_a_netlist_without_fingers_fails(tmp_path):
+    tt, = spice.pick(["tt"], LIMITS)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("Rw0 VDDR VDDV 2\n")
+    with pytest.raises(BlstashError, match="no sg13_lv_pmos between VDDR and VDDV"):
+        switch.estimate(netlist, tt, tmp_path / "run")

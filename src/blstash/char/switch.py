@@ -166,6 +166,8 @@ def bench(deck: Path, netlist: Path, corner: Corner, folder: Path) -> dict[str, 
 def estimate(netlist: Path, corner: Corner, folder: Path) -> dict[str, float]:
     """The on-resistance from the resistance times width of one finger-wide device, over
     the extracted fingers and wires. Also the channel alone and the wires' share."""
+    if not netlist.is_file():
+        raise BlstashError(f"{netlist}: no such netlist")
     network = read(netlist.read_text(), str(netlist))
     widths = sorted({round(w, 3) for _, _, w in network.fingers})
     per_um = ohm_um(corner, widths[len(widths) // 2], folder)
