@@ -9,13 +9,13 @@ vvddr_off vddr_off 0 {vdd}
 vvddv_off voff 0 0
 
 * xdut: sleep falls at 1 ns and rises at 21 ns; vddv carries the switched domain, 10 pf
-* with a 100 kohm leak, and sleep_ack the next switch's sleep pin (about 2 ff)
+* with a 100 kohm leak, and sleep_ack the next switch's sleep pin (2.8 ff at tt)
 xdut sleep ack vddr vddv 0 bl_hdrsw_x2
 vvddr vddr 0 {vdd}
 vsleep sleep 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 21n 0 21.1n {vdd})
 cload vddv 0 10p
 rload vddv 0 100k
-cack ack 0 2f
+cack ack 0 3f
 
 .control
 op

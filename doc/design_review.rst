@@ -118,7 +118,7 @@ Findings of the plan's reviews
      - 24 um of switch cannot meet 125 ohm
      - The channel alone is 122 to 127 ohm at ss, before contacts and vias.
      - medium
-     - 34.2 um in six fingers as tall as the template allows; 45 drain contacts, 48 source
+     - 34.2 um in six fingers as tall as the template allows; 48 drain contacts, 56 source
        contacts and 14 Via1s to the stripe leave 2.7 ohm to the wires.
      - The ``hdrsw_x2_on_resistance`` row in the signoff run on the netlist extracted with
        wire resistance (63.6 ohm at tt, 92.1 at ss). ``tests/test_hdrsw_estimate.py``: the

@@ -122,8 +122,8 @@ one VDDR island with its own ntap; VDDV supplies no device.
 | wiring capacitance (fF) | 12.52 | | |
 | on-resistance, 50 mV across, SLEEP = 0 (ohm) | 63.6 | 92.1 | 125 or less |
 | off current into VDDV at 0 V, SLEEP = 1 (nA) | 1.11 | 12.6 | 20 or less |
-| gate to SLEEP_ACK, least of both edges (ps) | 116.5 | 177.7 | 0 or more |
-| SLEEP to SLEEP_ACK into 2 fF, fall / rise (ps) | 250.2 / 291.8 | 377.0 / 428.2 | |
+| gate to SLEEP_ACK into 3 fF, least of both edges (ps) | 125.2 | 188.6 | 0 or more |
+| SLEEP to SLEEP_ACK into 3 fF, fall / rise (ps) | 258.9 / 295.6 | 388.0 / 434.0 | |
 | VDDV wake into 10 pF, SLEEP at VDD/2 to VDDV at 95% (ns) | 2.95 | 4.51 | |
 | largest VDDR current during that wake (mA) | 6.46 | 3.66 | |
 
@@ -155,9 +155,8 @@ leaves out the switch's own off current into a collapsed VDDV; that current is t
 current above (signoff/pending, brief:liberty:bl_hdrsw_x2_sleep_leakage). SLEEP_ACK falls
 slowly because it follows the gate, whose 34.2 um of PMOS the second inverter discharges.
 
-Runs, all on 2026-12-20, at commit "bl_hdrsw_x2: header fingers leaf, the cell with its
-buffers, views, Liberty switch attributes and the hdrsw_x2 bench" with the bench's peak
-current line added:
+Runs, all on 2026-12-20, at commit "hdrsw_x2 bench: SLEEP_ACK loaded by 3 fF, about the next
+switch's SLEEP":
 
 | figures | run |
 |---|---|
