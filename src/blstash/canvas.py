@@ -21,6 +21,12 @@ def grid_nm() -> int:
     return round(rules.grid() * 1000)
 
 
+def ceil_grid(v: float) -> int:
+    """v in nm rounded up to the kit's drawing grid."""
+    g = grid_nm()
+    return int(-(-v // g) * g)
+
+
 def on_grid(v: int) -> int:
     """A coordinate in nm, checked against the kit's drawing grid."""
     if not isinstance(v, int) or v % grid_nm():

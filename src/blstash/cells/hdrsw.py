@@ -1,9 +1,9 @@
 from __future__ import annotations
 
 from .. import rules, template
-from ..canvas import Canvas, Frame, grid_nm, nm
+from ..canvas import Canvas, Frame, ceil_grid, nm
 from ..errors import BlstashError
-from ..leaves.header import bar_h, fingers
+from ..leaves.header import fingers
 from ..leaves.mos import mos_row, poly_contact, row_width
 from ..netlist import Mos, Netlist
 
@@ -28,11 +28,6 @@ LIBERTY = {
     "cell": (("switch_cell_type", "coarse_grain"),),
     "pins": {"SLEEP": (("switch_pin", "true"),)},
 }
-
-
-def _ceil_grid(v: float) -> int:
-    g = grid_nm()
-    return int(-(-v // g) * g)
 
 
 def switch_y() -> dict[str, int]:
@@ -210,7 +205,7 @@ def layout() -> Canvas:
 
     cnt_a = nm("Cnt.a")
     tcx, tcy = tx0 + tap // 2, sum(strap) // 2
-    act_d = _ceil_grid(rules.rule("Act.d") * 1e6 / tap)          # Act.d is an area (um2)
+    act_d = ceil_grid(rules.rule("Act.d") * 1e6 / tap)          # Act.d is an area (um2)
     cv.rect("Activ", tx0, tcy + tap // 2 - max(tap, act_d), tx0 + tap, tcy + tap // 2)
     cv.rect("Cont", tcx - cnt_a // 2, tcy - cnt_a // 2, tcx + cnt_a // 2, tcy + cnt_a // 2)
 

@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 from .. import rules, template
-from ..canvas import Canvas, grid_nm, nm
+from ..canvas import Canvas, ceil_grid, nm
 from ..errors import BlstashError
 from ..leaves.mos import contact_ys, mos_row, poly_contact
 from ..netlist import Mos, Netlist
@@ -24,11 +24,6 @@ LIBERTY = {
     "cell": (("is_isolation_cell", "true"),),
     "pins": {"ISO": (("isolation_cell_enable_pin", "true"),), "A": (("isolation_cell_data_pin", "true"),)},
 }
-
-
-def _ceil_grid(v: float) -> int:
-    g = grid_nm()
-    return int(-(-v // g) * g)
 
 
 def netlist() -> Netlist:
@@ -138,7 +133,7 @@ def layout() -> Canvas:
     tap_x1 = tap_x0 + template.tap_h()
     tcy = (u_strap_y0 + u_strap_y1) // 2
     act_d_nm2 = rules.rule("Act.d") * 1e6            # Act.d is an area (um2)
-    tap_top = max(tcy + tap_half, tcy - tap_half + _ceil_grid(act_d_nm2 / template.tap_h()))
+    tap_top = max(tcy + tap_half, tcy - tap_half + ceil_grid(act_d_nm2 / template.tap_h()))
     cv.rect("Activ", tap_x0, tcy - tap_half, tap_x1, tap_top)
     tcx = (tap_x0 + tap_x1) // 2
     cv.rect("Cont", tcx - cnt_a // 2, tcy - cnt_a // 2, tcx + cnt_a // 2, tcy + cnt_a // 2)
