@@ -85,8 +85,8 @@ internal power pin with `switch_function : "!SLEEP"` and `pg_function : "VDDR"`.
 and Yosys read it in signoff's liberty check. Because VDDV is held at VDD, the leakage
 states leave out the switch's own off current into a collapsed VDDV; the bench
 hdrsw_x2 measures that current against its locked row. The switch's one table takes
-about 65 s a corner on one core, against 15 s for the iso cell's longest table
-(`make lib`, 2026-12-20).
+about 50 s a corner on one core, against 11 to 16 s for the iso cell's longest table
+(doc/ci-budget.md).
 
 ## Not characterised yet
 
