@@ -123,8 +123,9 @@ Findings of the plan's reviews
      - The ``hdrsw_x2_on_resistance`` row in the signoff run on the netlist extracted with
        wire resistance (63.6 ohm at tt, 92.1 at ss). ``tests/test_hdrsw_estimate.py``: the
        bench within 5% of the estimate (one device's resistance times width over the
-       extracted fingers and wires) at tt and ss, and the wake into 10 pF between once
-       and twice ron C ln 20.
+       extracted fingers and wires) at tt and ss, the off current within 10% of one
+       device's times the width, and the wake into 10 pF between once and twice
+       ron C ln 20.
    * - R14
      - Floating-input rule held for the iso cell only
      - A latch with a plain inverter on D drew 9.7 uA from VDDR at tt with D at 0.60 V.

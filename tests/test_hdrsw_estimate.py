@@ -70,6 +70,20 @@ def test_on_resistance_matches_the_estimate(runs, corner):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_off_current_matches_the_estimate(runs, corner):
+    estimate, bench = runs[corner]
+    assert bench["ioff_na"] == pytest.approx(estimate["ioff_na"], rel=0.1)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_wake_peak_under_the_on_current(runs, corner):
+    # the peak comes while VDDV is still low; the straps' drop and the gate's ramp keep it
+    # a little under the one-device current times the width
+    estimate, bench = runs[corner]
+    assert 0.8 * estimate["ion_ma"] < bench["wake_peak_ma"] <= estimate["ion_ma"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_wake_against_the_rc_estimate(runs, corner):
     # the switch starts in saturation, where it passes less than VDD / ron, and the buffers
     # add their delay, so the wake is longer than ron C ln 20, but by less than twice

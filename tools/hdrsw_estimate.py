@@ -1,6 +1,7 @@
-"""The on-resistance of bl_hdrsw_x2 estimated from one device against its bench, and the wake into the
-bench's load against the RC estimate, at every corner. Run after `make lib`, which leaves
-the extracted netlist in build/extracted/.
+"""The on-resistance, off current and wake current of bl_hdrsw_x2 estimated from one
+device against its bench, and the wake into the bench's load against the RC estimate, at
+every corner. Run after `make lib`, which leaves the extracted netlist in
+build/extracted/.
 
     .venv/bin/python tools/hdrsw_estimate.py
 """
@@ -36,6 +37,11 @@ def main() -> int:
     for name, h, f, rc in rows:
         print(f"| {name} | {h['ohm_um']:.0f} | {h['channel_ohm']:.1f} | {h['wires_ohm']:.1f} | "
               f"{h['ron_ohm']:.1f} | {f['ron_ohm']:.1f} | {f['wake_ns']:.2f} | {rc:.2f} | {f['wake_ns'] / rc:.2f} |")
+    print()
+    print("| corner | off current, estimate / bench (nA) | on current with VDDV at 0, estimate / bench peak (mA) |")
+    print("|---|---|---|")
+    for name, h, f, _ in rows:
+        print(f"| {name} | {h['ioff_na']:.2f} / {f['ioff_na']:.2f} | {h['ion_ma']:.2f} / {f['wake_peak_ma']:.2f} |")
     return 0
 
 

@@ -121,26 +121,41 @@ def resistance(network: Network, ohm_um: float, power: str = "VDDR", switched: s
     return float(np.linalg.solve(g, current)[keep.index(index[names[power]])])
 
 
-def ohm_um(corner: Corner, width_um: float, folder: Path) -> float:
-    """Resistance times width of one sg13_lv_pmos, fully on (gate at 0, source and body
-    at vdd), with V_ON across it: one ngspice run."""
+def device(corner: Corner, width_um: float, folder: Path) -> dict[str, float]:
+    """One sg13_lv_pmos, source and body at vdd, in three states at once (one ngspice run):
+    fully on with V_ON across it (resistance times width, ohm um), off with its drain at 0
+    (current per um, nA), and fully on with its drain at 0 (current per um, mA)."""
+    l = f"l={nm('Gat.a') / 1000:g}u ng=1 m=1"
     deck = "\n".join([
-        f"one {MODEL}, {width_um:g} um, fully on, {V_ON * 1e3:g} mv across",
+        f"one {MODEL}, {width_um:g} um: on with {V_ON * 1e3:g} mv across, off and on with the drain at 0",
         *model_lines(corner),
-        f"xm d 0 s s {MODEL} w={width_um:g}u l={nm('Gat.a') / 1000:g}u ng=1 m=1",
         "vs s 0 {vdd}",
-        f"vd d 0 {{vdd - {V_ON:g}}}",
+        f"xon don 0 s s {MODEL} w={width_um:g}u {l}",
+        f"von don 0 {{vdd - {V_ON:g}}}",
+        f"xoff doff s s s {MODEL} w={width_um:g}u {l}",
+        "voff doff 0 0",
+        f"xsat dsat 0 s s {MODEL} w={width_um:g}u {l}",
+        "vsat dsat 0 0",
         ".control", "op",
-        f"let ohm_um = {V_ON:g} / i(vd) * {width_um:g}",
-        "print ohm_um", ".endc", ".end", ""])
+        f"let ohm_um = {V_ON:g} / i(von) * {width_um:g}",
+        f"let off_na_um = i(voff) * 1e9 / {width_um:g}",
+        f"let on_ma_um = i(vsat) * 1e3 / {width_um:g}",
+        "print ohm_um off_na_um on_ma_um", ".endc", ".end", ""])
     log = run(folder, deck, [])
-    m = re.search(r"^ohm_um\s*=\s*(\S+)$", log, re.M)
-    if not m:
-        raise BlstashError(f"{folder}/run.sp: printed no ohm_um")
-    value = number(m[1], f"{folder}/run.out")
-    if value <= 0:
-        raise BlstashError(f"{folder}/run.sp: ohm_um {value} is not above zero")
-    return value
+    found = {}
+    for name in ("ohm_um", "off_na_um", "on_ma_um"):
+        m = re.search(rf"^{name}\s*=\s*(\S+)$", log, re.M)
+        if not m:
+            raise BlstashError(f"{folder}/run.sp: printed no {name}")
+        found[name] = number(m[1], f"{folder}/run.out")
+        if found[name] <= 0:
+            raise BlstashError(f"{folder}/run.sp: {name} {found[name]} is not above zero")
+    return found
+
+
+def ohm_um(corner: Corner, width_um: float, folder: Path) -> float:
+    """Resistance times width of one sg13_lv_pmos, fully on with V_ON across it."""
+    return device(corner, width_um, folder)["ohm_um"]
 
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$", re.M)
@@ -165,13 +180,15 @@ def bench(deck: Path, netlist: Path, corner: Corner, folder: Path) -> dict[str, 
 
 def estimate(netlist: Path, corner: Corner, folder: Path) -> dict[str, float]:
     """The on-resistance from the resistance times width of one finger-wide device, over
-    the extracted fingers and wires. Also the channel alone and the wires' share."""
+    the extracted fingers and wires, with the channel alone and the wires' share; and the
+    off current and the on current with the drain at 0 of that device times the width."""
     if not netlist.is_file():
         raise BlstashError(f"{netlist}: no such netlist")
     network = read(netlist.read_text(), str(netlist))
     widths = sorted({round(w, 3) for _, _, w in network.fingers})
-    per_um = ohm_um(corner, widths[len(widths) // 2], folder)
-    total = resistance(network, per_um)
-    channel = per_um / network.width_um
-    return {"ohm_um": per_um, "width_um": network.width_um, "channel_ohm": channel,
-            "wires_ohm": total - channel, "ron_ohm": total}
+    one = device(corner, widths[len(widths) // 2], folder)
+    total = resistance(network, one["ohm_um"])
+    channel = one["ohm_um"] / network.width_um
+    return {"ohm_um": one["ohm_um"], "width_um": network.width_um, "channel_ohm": channel,
+            "wires_ohm": total - channel, "ron_ohm": total,
+            "ioff_na": one["off_na_um"] * network.width_um, "ion_ma": one["on_ma_um"] * network.width_um}

@@ -141,6 +141,14 @@ solved with it.
 | tt | 2082 | 60.9 | 2.7 | 63.6 | 63.6 |
 | ss | 3059 | 89.4 | 2.7 | 92.1 | 92.1 |
 
+The same device, off with its drain at 0 and fully on with its drain at 0, times the
+switch's 34.2 um, against the bench's off current and the wake's largest current:
+
+| corner | off current, estimate / bench (nA) | on current with VDDV at 0, estimate / wake's largest (mA) |
+|---|---|---|
+| tt | 1.12 / 1.11 | 7.01 / 6.46 |
+| ss | 12.63 / 12.62 | 3.92 / 3.66 |
+
 From Liberty, at 96.6 ps input slew and 23.4 fF load:
 
 | figure | tt | ss |
