@@ -17,9 +17,6 @@ class Fingers:
     m1: list[list[tuple[int, int]]]       # y0, y1 of each column's Metal1 pieces
     contacts: list[int]                   # contacts in each column
 
-    def col_center(self, i: int) -> int:
-        return (self.cols[i][0] + self.cols[i][1]) // 2
-
 
 def bar_h() -> int:
     """A gate bar holds one contact with its GatPoly enclosure."""
