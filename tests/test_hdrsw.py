@@ -159,6 +159,16 @@ def test_island_has_an_ntap(cell):
     assert not ntaps.interacting(_region(cell, "Cont")).is_empty()
 
 
+@pytest.mark.parametrize("sites, fails", [(hdrsw.SITES - 1, True), (hdrsw.SITES, False)])
+def test_the_cell_needs_its_sites(monkeypatch, sites, fails):
+    monkeypatch.setattr(hdrsw, "SITES", sites)
+    if fails:
+        with pytest.raises(BlstashError, match="less than NW.c inside the island"):
+            hdrsw.layout()
+    else:
+        hdrsw.layout()
+
+
 def test_frame_mirrors_in_x_and_y():
     g = grid_nm()
     x0, height = 100 * g, 400 * g

@@ -7,15 +7,19 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from blstash.char import spice, switch
+from blstash.char import liberty, spice, switch
 
 REPO = Path(__file__).resolve().parents[1]
 LIMITS = REPO / "signoff" / "blstash.limits.toml"
 CELL = "bl_hdrsw_x2"
 LOAD_F = 10e-12          # the bench's cload
 WAKE_SHARE = 0.95
+# the bench's SLEEP ramp lasts 100 ps rail to rail, which is a 60 ps slew from 20 to 80%,
+# and SLEEP_ACK carries 3 fF
+ACK_SLEW_NS, ACK_LOAD_PF = 0.06, 0.003
 
 # the signoff configuration's part that extraction reads, for this cell alone
 CONFIG = """\
@@ -96,3 +100,24 @@ def test_slow_corner_is_slower(runs):
     assert runs["ss"][1]["ron_ohm"] > runs["tt"][1]["ron_ohm"]
     assert runs["ss"][1]["wake_ns"] > runs["tt"][1]["wake_ns"]
     assert runs["ss"][1]["ioff_na"] > runs["tt"][1]["ioff_na"]
+
+
+def _bilinear(table: liberty.Group, x: float, y: float) -> float:
+    xs, ys, values = table.index("index_1"), table.index("index_2"), table.table()
+    i = min(max(int(np.searchsorted(xs, x)) - 1, 0), len(xs) - 2)
+    j = min(max(int(np.searchsorted(ys, y)) - 1, 0), len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sleep_to_ack_delays_match_the_liberty(runs, corner):
+    # the characteriser's tables are a second simulation of the same arc
+    _, group = liberty.read_cell(REPO / "lib" / f"blstash_{corner}.lib", CELL)
+    timing = group.one("pin", "SLEEP_ACK").one("timing")
+    _, bench = runs[corner]
+    for edge in ("fall", "rise"):
+        table = _bilinear(timing.one(f"cell_{edge}"), ACK_SLEW_NS, ACK_LOAD_PF) * 1e3
+        assert bench[f"sleep_ack_{edge}_ps"] == pytest.approx(table, rel=0.05), edge

@@ -149,6 +149,9 @@ switch's 34.2 um, against the bench's off current and the wake's largest current
 | tt | 1.12 / 1.11 | 7.01 / 6.46 |
 | ss | 12.63 / 12.62 | 3.92 / 3.66 |
 
+The bench's SLEEP to SLEEP_ACK delays lie within 2.2% of the Liberty tables below,
+interpolated at the bench's 60 ps slew and 3 fF (tests/test_hdrsw_estimate.py).
+
 From Liberty, at 96.6 ps input slew and 23.4 fF load:
 
 | figure | tt | ss |
