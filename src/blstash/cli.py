@@ -8,7 +8,6 @@ from pathlib import Path
 from .errors import BlstashError
 
 NOT_BUILT = {
-    "upset": "the SPICE injection engine",
     "spacing": "placement and spacing",
 }
 
@@ -178,6 +177,91 @@ def _oracle(args) -> int:
     return 0 if r.passed else 1
 
 
+def _upset(args) -> int:
+    import time
+
+    from .char import spice
+    from .char.engine import pool_size
+    from .oracle import lists
+    from .upset import engine, report
+    from .upset import subject as su
+
+    if bool(args.kit) == bool(args.cell):
+        raise BlstashError("upset: name a balloon cell, or give --kit CELL")
+    if bool(args.lists) == args.qcrit:
+        raise BlstashError("upset: give --lists FILE or --qcrit")
+    if args.kit and args.lists:
+        raise BlstashError("upset: a kit latch takes --qcrit only")
+    corners = spice.pick(args.corner)
+    jobs = args.jobs or pool_size()
+    if jobs < 1:
+        raise BlstashError(f"upset: jobs={jobs}: at least 1")
+    name = args.kit or args.cell
+    folder = Path(args.out) / "upset" / name
+    extracted = Path(args.extracted)
+    if args.kit:
+        subject = su.kit_subject(args.kit, extracted)
+    else:
+        subject = su.balloon_subject(args.cell, extracted, folder, Path(args.netlist) if args.netlist else None)
+    node_lists = lists.read_nets(Path(args.lists), [*subject.nodes, *subject.controls]) if args.lists else []
+    print(f"{name}: netlist {report.netlist_used(subject)}")
+
+    failed = 0
+    totals = dict(recovered=0, unrecovered=0, runs=0)
+    least = []
+    for corner in corners:
+        t0 = time.monotonic()
+        # each list file, and the critical charges, in a folder of its own
+        part = folder / ("qcrit" if args.qcrit else Path(args.lists).stem)
+        work = part / "runs" / corner.name
+        if args.qcrit:
+            found = engine.criticals(subject, corner, work, jobs)
+            path = part / f"{corner.name}.csv"
+            report.write(path, report.QCRIT_COLUMNS, report.qcrit_rows(subject, corner.name, found))
+            print(f"{name} {corner.name}: critical charge of {len(subject.nodes)} nodes in both states "
+                  f"({sum(c.runs for c in found)} runs after the top, {time.monotonic() - t0:.0f} s)")
+            for c in found:
+                value = subject.expected(c.net, c.d)
+                got = f"{c.charge * 1e15:.4g} fC" if c.charge is not None else f"failed: {c.failure}"
+                print(f"  {c.net} with D = {c.d} stored (node at {value}): {got}")
+            failed += sum(1 for c in found if c.failure)
+            if not any(c.failure for c in found):
+                low = engine.least(found)
+                least.append(low.charge)
+                print(f"  least: {low.net} with D = {low.d} stored, {low.charge * 1e15:.4g} fC")
+        else:
+            outcomes = engine.upsets(subject, corner, node_lists, work, jobs)
+            vdd = corner.vdd
+            good = sum(o.recovered(vdd) for o in outcomes)
+            bad = [o for o in outcomes if o.failure]
+            path = part / f"{corner.name}.csv"
+            report.write(path, report.COLUMNS, report.rows(subject, corner.name, vdd, outcomes))
+            print(f"{name} {corner.name}: {len(node_lists)} lists x 2 states: {good} recovered, "
+                  f"{len(outcomes) - good - len(bad)} not, {len(bad)} failed their own checks "
+                  f"({time.monotonic() - t0:.0f} s)")
+            for line in report.misses(outcomes, vdd):
+                print(f"  {line}")
+            for o in outcomes:
+                if o.failure is None and o.oracle is not None and o.oracle != o.recovered(vdd):
+                    print(f"  differs from the oracle: {' '.join(o.nets)} with D = {o.d} stored")
+            for o in bad:
+                print(f"  check failed: {o.failure}")
+            failed += len(bad)
+            totals["recovered"] += good
+            totals["unrecovered"] += len(outcomes) - good - len(bad)
+            totals["runs"] += len(outcomes)
+        print(f"wrote {path}")
+    if args.qcrit:
+        if least and len(least) == len(corners):
+            print(f"qcrit_least_fc = {min(least) * 1e15:.4g}")
+    else:
+        for key, value in totals.items():
+            print(f"{key} = {value}")
+    if failed:
+        print(f"upset: {failed} searches or lists failed their own checks", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def _rules(args) -> int:
     from . import rules
     if args.probe:
@@ -226,6 +310,17 @@ def main(argv: list[str] | None = None) -> int:
     k.add_argument("--report", help="write the figures to this file")
     k.add_argument("--metrics", help="the flow's log folder: its final report's areas and the router's "
                                      "wire length must agree with the figures (--stage final)")
+    u = sub.add_parser("upset", help="strike a balloon latch's node lists in SPICE, or find each node's critical charge")
+    u.add_argument("cell", nargs="?", help="a balloon latch (bl_rlat_r2_x1 ...)")
+    u.add_argument("--lists", help="a file of node lists, each struck in both stored states on the ladder of charges")
+    u.add_argument("--qcrit", action="store_true", help="each node's critical charge in both stored states")
+    u.add_argument("--kit", metavar="CELL", help="a kit latch's extracted netlist (sg13g2_dlhq_1), with --qcrit")
+    u.add_argument("--corner", nargs="+", help="corners of signoff/blstash.limits.toml (default: all)")
+    u.add_argument("--netlist", help="this netlist in place of the extracted one or the schematic")
+    u.add_argument("--extracted", default="build/extracted", help="where `signoff extract` wrote the netlists")
+    u.add_argument("--out", default="build/", help="out/upset/CELL/LISTS/CORNER.csv, LISTS the list file's name "
+                                                   "or qcrit")
+    u.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (default: the cores this process may use)")
     for cmd, what in NOT_BUILT.items():
         s = sub.add_parser(cmd, help=f"not built yet: {what}")
         s.add_argument("rest", nargs=argparse.REMAINDER)
@@ -241,6 +336,8 @@ def main(argv: list[str] | None = None) -> int:
             return _oracle(args)
         if args.cmd == "block-check":
             return _block_check(args)
+        if args.cmd == "upset":
+            return _upset(args)
         raise BlstashError(f"{args.cmd}: not built yet ({NOT_BUILT[args.cmd]}; signoff/pending)")
     except BlstashError as e:
         print(f"blstash: error: {e}", file=sys.stderr)

@@ -11,7 +11,21 @@ _TOKEN = re.compile(r"[^\s,]+")
 
 
 def read(path: Path, balloon: Balloon) -> list[tuple[int, ...]]:
-    path = Path(path)
+    return [tuple(sorted(nodes)) for nodes in _read(Path(path), lambda name: node(name, balloon))]
+
+
+def read_nets(path: Path, nets) -> list[tuple[str, ...]]:
+    """Lists of named nets (balloon nodes and control nets), each in the order of `nets`."""
+    order = {n: i for i, n in enumerate(nets)}
+
+    def known(name: str) -> str:
+        if name not in order:
+            raise BlstashError(f"unknown node {name!r}; the nets that can be struck: {', '.join(nets)}")
+        return name
+    return [tuple(sorted(names, key=order.get)) for names in _read(Path(path), known)]
+
+
+def _read(path: Path, known) -> list[list]:
     try:
         text = path.read_text()
     except OSError as e:
@@ -23,15 +37,15 @@ def read(path: Path, balloon: Balloon) -> list[tuple[int, ...]]:
         body = line.split("#", 1)[0].strip()
         if not body:
             continue
-        if not re.fullmatch(r"[A-Za-z0-9]+(\s*,\s*[A-Za-z0-9]+)*\s*,?", body):
+        if not re.fullmatch(r"[A-Za-z0-9_]+(\s*,\s*[A-Za-z0-9_]+)*\s*,?", body):
             raise BlstashError(f"{path}:{number}: not a node list: {line.strip()!r}")
         try:
-            nodes = [node(name, balloon) for name in _TOKEN.findall(body)]
+            found = [known(name) for name in _TOKEN.findall(body)]
         except BlstashError as e:
             raise BlstashError(f"{path}:{number}: {e}") from None
-        if len(set(nodes)) != len(nodes):
+        if len(set(found)) != len(found):
             raise BlstashError(f"{path}:{number}: a node appears twice: {line.strip()!r}")
-        out.append(tuple(sorted(nodes)))
+        out.append(found)
     if not out:
         raise BlstashError(f"{path}: no node lists")
     return out

@@ -115,6 +115,17 @@ def upset(net: Network, nodes: tuple[int, ...], d: int, limit: int | None = None
                  max(forced_phase.values()), min(bad) if bad else None)
 
 
+def closure(net: Network, nodes: tuple[int, ...], d: int, limit: int | None = None) -> tuple[int, ...]:
+    """Every node that is wrong in some state reachable while `nodes` are forced."""
+    stored = net.stored(d)
+    forced = sum(net.bit[k] for k in nodes)
+    reached = _reach([stored ^ forced], lambda v: net.moves(v, forced), STATE_LIMIT if limit is None else limit)
+    wrong = 0
+    for v in reached:
+        wrong |= v ^ stored
+    return tuple(k for k in net.balloon.nodes if wrong & net.bit[k])
+
+
 def _names(nodes) -> str:
     return "{" + ", ".join(f"N{k}" for k in nodes) + "}"
 
