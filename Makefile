@@ -9,13 +9,21 @@
 #                        tables with the kit's Liberty (median error of delays and slews)
 #   make oracle          prove each balloon's claims (recover 2, 3 and 4; RECOVER=4 for one)
 #                        by explicit search and z3: build/oracle/balloon_rN.json
+#   make upset           the upset engine's CI runs: the paper's lists on bl_rlat_r4_x1 at tt
+#                        and ss, every 1- and 2-node list and every control list of
+#                        bl_rlat_r2_x1 at tt (build/upset/CELL/LISTS/CORNER.csv)
+#   make upset-oracle    every 1- to 3-node set of the 8-CE balloon at tt, beside the
+#                        oracle's verdicts (doc/upset_oracle_r2.md); not in CI
+#   make qcrit           critical charges of every balloon node and of sg13g2_dlhq_1's
+#                        storage nodes at tt (doc/upset_qcrit.md); not in CI
+#   make upset-full      every 1- to 4-node set of the 24-CE balloon at tt and ss; not in CI
 #   make block           the routed block (block/) from the cells in build/: ORFS on
 #                        ihp-sg13g2 with pdngen's switches, then the block's odb checks;
 #                        results in build/block/ (BLOCK_TO=place stops after placement)
 #   make views           build, then copy the views that are committed (lef/, spice/, verilog/, lib/)
 #   make drc lvs pex     signoff's checks of the drawn cells (signoff runs them; nothing here parses)
 #   make test            pytest alone
-#   make check           the test command: pytest, the oracle, the rules probe, a fresh
+#   make check           the test command: pytest, the oracle, the upset runs, the rules probe, a fresh
 #                        build, compare, the whole signoff run
 #   make signoff         the whole sign-off run
 # Python 3.12: pyenv's build on the machine image; PY312=... names another.
@@ -31,7 +39,7 @@ CONFIG  := signoff/blstash.toml
 UV_PIN      := uv==0.9.30
 IHP_GF      := ihp-gdsfactory==2.0.1
 
-.PHONY: setup lock cells lib build compare oracle block block-finish views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock cells lib build compare oracle upset upset-paper upset-oracle qcrit upset-full block block-finish views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -76,6 +84,36 @@ oracle: setup
 	  lists=; [ $$n = 4 ] && lists="--lists $(PAPER_LISTS)"; \
 	  $(VENV)/bin/blstash oracle --recover $$n $$lists --out build/ || rc=1; \
 	done; exit $$rc
+
+# the upset engine on the balloons' schematics (the extracted netlists once drawn)
+BLSTASH := $(VENV)/bin/blstash
+UPSET_CORNERS ?= tt ss
+R2_LISTS := tests/cases/r2_lists.txt
+R2_CONTROL := tests/cases/r2_control_lists.txt
+
+upset-paper: setup
+	$(BLSTASH) upset bl_rlat_r4_x1 --corner $(UPSET_CORNERS) --lists $(PAPER_LISTS)
+
+upset: upset-paper
+	$(BLSTASH) upset bl_rlat_r2_x1 --corner tt --lists $(R2_LISTS)
+	$(BLSTASH) upset bl_rlat_r2_x1 --corner tt --lists $(R2_CONTROL)
+
+upset-oracle: setup
+	$(BLSTASH) upset bl_rlat_r2_x1 --corner tt --lists tests/cases/r2_sets3.txt
+	$(PY) tools/upset_table.py oracle doc/upset_oracle_r2.md build/upset/bl_rlat_r2_x1/r2_sets3/tt.csv
+
+qcrit: setup
+	signoff extract $(CONFIG) sg13g2_dlhq_1
+	$(BLSTASH) upset --kit sg13g2_dlhq_1 --qcrit --corner tt
+	$(BLSTASH) upset bl_rlat_r2_x1 --qcrit --corner tt
+	$(BLSTASH) upset bl_rlat_r4_x1 --qcrit --corner tt
+	$(PY) tools/upset_table.py qcrit doc/upset_qcrit.md build/upset/sg13g2_dlhq_1/qcrit/tt.csv \
+	  build/upset/bl_rlat_r2_x1/qcrit/tt.csv build/upset/bl_rlat_r4_x1/qcrit/tt.csv
+
+upset-full: setup
+	mkdir -p build/upset
+	$(PY) tools/upset_lists.py --r4-sets4 build/upset/
+	$(BLSTASH) upset bl_rlat_r4_x1 --corner $(UPSET_CORNERS) --lists build/upset/r4_sets4.txt
 
 # the routed block: ORFS reads block/config.mk; the odb checks read its always-on ports from it
 FLOW_HOME  ?= /opt/orfs/flow
@@ -133,6 +171,7 @@ check: setup
 	@mkdir -p build
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,oracle,$(MAKE) --no-print-directory oracle)
+	@$(call timed,upset,$(MAKE) --no-print-directory upset)
 	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)
 	@rm -rf build/gds build/lef build/spice build/verilog build/extracted build/lib build/char
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)

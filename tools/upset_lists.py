@@ -7,6 +7,10 @@ r2_lists.txt        every set of one and two nodes of the 8-CE balloon
 r2_sets3.txt        every set of one to three nodes of the 8-CE balloon (oracle against SPICE)
 r2_control_lists.txt  each GATEB net alone and with each balloon node
 r4_pairs.txt        every set of one and two nodes of the 24-CE balloon (balloon sizing)
+
+    python3 tools/upset_lists.py --r4-sets4 build/upset/
+
+r4_sets4.txt        every set of one to four nodes of the 24-CE balloon (`make upset-full`)
 """
 import itertools
 import sys
@@ -44,6 +48,14 @@ def main(folder: Path) -> None:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or not Path(sys.argv[1]).is_dir():
-        raise SystemExit("usage: upset_lists.py FOLDER")
-    main(Path(sys.argv[1]))
+    args = sys.argv[1:]
+    full = args[:1] == ["--r4-sets4"]
+    if len(args) != 1 + full or not Path(args[-1]).is_dir():
+        raise SystemExit("usage: upset_lists.py [--r4-sets4] FOLDER")
+    if full:
+        lines = sets(4, (1, 2, 3, 4))
+        path = Path(args[-1]) / "r4_sets4.txt"
+        path.write_text(HEAD + "# every set of one to four nodes of the 24-CE balloon\n" + "\n".join(lines) + "\n")
+        print(f"wrote {path}: {len(lines)} lists")
+    else:
+        main(Path(args[-1]))
