@@ -17,6 +17,8 @@
 #   make qcrit           critical charges of every balloon node and of sg13g2_dlhq_1's
 #                        storage nodes at tt (doc/upset_qcrit.md); not in CI
 #   make upset-full      every 1- to 4-node set of the 24-CE balloon at tt and ss; not in CI
+#   make sizing          the balloon's CE and TG widths on a small grid (doc/balloon_sizing.md);
+#                        not in CI
 #   make block           the routed block (block/) from the cells in build/: ORFS on
 #                        ihp-sg13g2 with pdngen's switches, then the block's odb checks;
 #                        results in build/block/ (BLOCK_TO=place stops after placement)
@@ -39,7 +41,7 @@ CONFIG  := signoff/blstash.toml
 UV_PIN      := uv==0.9.30
 IHP_GF      := ihp-gdsfactory==2.0.1
 
-.PHONY: setup lock cells lib build compare oracle upset upset-paper upset-oracle qcrit upset-full block block-finish views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock cells lib build compare oracle upset upset-paper upset-oracle qcrit upset-full sizing block block-finish views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -114,6 +116,10 @@ upset-full: setup
 	mkdir -p build/upset
 	$(PY) tools/upset_lists.py --r4-sets4 build/upset/
 	$(BLSTASH) upset bl_rlat_r4_x1 --corner $(UPSET_CORNERS) --lists build/upset/r4_sets4.txt
+
+sizing: setup
+	signoff extract $(CONFIG) sg13g2_dlhq_1
+	$(PY) tools/balloon_sizing.py --out build/sizing --doc doc/balloon_sizing.md
 
 # the routed block: ORFS reads block/config.mk; the odb checks read its always-on ports from it
 FLOW_HOME  ?= /opt/orfs/flow
