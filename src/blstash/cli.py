@@ -238,7 +238,7 @@ def _upset(args) -> int:
             report.write(path, report.COLUMNS, report.rows(subject, corner.name, vdd, outcomes))
             print(f"{name} {corner.name}: {len(node_lists)} lists x 2 states: {good} recovered, "
                   f"{len(outcomes) - good - len(bad)} not, {len(bad)} failed their own checks "
-                  f"({time.monotonic() - t0:.0f} s)")
+                  f"({sum(o.runs for o in outcomes)} ngspice runs, {time.monotonic() - t0:.0f} s)")
             for line in report.misses(outcomes, vdd):
                 print(f"  {line}")
             for o in outcomes:

@@ -144,6 +144,7 @@ class Outcome:
     oracle: bool | None = None     # the oracle's verdict on the nodes the list forces
     q_required: bool = False       # the oracle's closure leaves Q's node alone
     failure: str | None = None     # why the list's runs failed their own checks
+    runs: int = 0                  # ngspice runs made
 
     def rung_passed(self, rung: Rung, vdd: float) -> bool:
         r = rung.run
@@ -166,15 +167,18 @@ def ladder(subject: Subject, corner: Corner, nets: tuple[str, ...], d: int, fold
     if verdict is not None:
         out.oracle = verdict[0]
         out.q_required = subject.q_node() not in verdict[1]
+
+    def attempt(q, where):
+        out.runs += 1
+        return strike(subject, corner, nets, d, d_hold, q, folder / where, header=header)
+
     try:
-        fixed = [strike(subject, corner, nets, d, d_hold, q, folder / f"q{q * 1e15:03.0f}", header=header)
-                 for q in LADDER]
+        fixed = [attempt(q, f"q{q * 1e15:03.0f}") for q in LADDER]
         crossing = [r for r in fixed if r.crossed]
         if not fixed[-1].crossed:
             raise CheckFailed(f"{folder}: {' '.join(nets)} never wrong together at {LADDER[-1] * 1e15:g} fC")
         below = max([r.charge for r in fixed if not r.crossed], default=0.0)
-        least, _, _ = search(lambda q, k: strike(subject, corner, nets, d, d_hold, q, folder / f"s{k}", header=header),
-                             crossing[0], below, CROSS_STEPS)
+        least, _, _ = search(lambda q, k: attempt(q, f"s{k}"), crossing[0], below, CROSS_STEPS)
     except (CheckFailed, RunError) as e:
         out.failure = str(e)
         return out
