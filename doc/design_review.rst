@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the plan's reviews ("Design review of the plan", first and second round),
+Every finding of the plan's reviews ("Design review of the plan", first, second and third round),
 the five cases of the second reading of the plan, and the findings on the built cells
 and engines, each with the case that fails, its severity, the fix or the reason for none, and the
 test or run that covers it. A part that is not built yet is covered by its row in
@@ -70,7 +70,10 @@ Findings of the plan's reviews
      - serious
      - Recovered means every balloon node back within 10%; Q's glitch is a figure of its
        own.
-     - Not built: ``blstash:spec:qnu_paper_recovered``, ``brief:upset``.
+     - ``tests/test_upset.py`` (a node just past 10% at the end does not recover; Q is
+       judged apart). ``make upset`` in CI runs the eleven lists in both states on the
+       24-CE schematic at tt and ss. The row on the extracted flop:
+       ``blstash:spec:qnu_paper_recovered``.
    * - R7
      - Critical-charge hand check too loose and wrong
      - With a 50 ps pulse the restoring stack adds 1 to 4 fC; a charge formula off by 2
@@ -78,7 +81,10 @@ Findings of the plan's reviews
      - serious
      - Hand check at a 1 ps pulse against C_total x VDD/2 within 25%; each run measures
        its injected charge.
-     - Not built: ``brief:upset``.
+     - ``tests/test_upset_hand.py``: N2 of the 8-CE schematic at tt, 1.686 fC against
+       3.002 fF x VDD/2 = 1.801 fC (C_total by an AC run on the node); one run's
+       delivered charge against the integral of its double exponential within 0.2%; a
+       strike of reversed sense moves no node across.
    * - R8
      - The flow buffers always-on nets with VDDV kit buffers
      - SLEEP, ISO, SAVE and RESTORE get sg13g2_buf cells that die in sleep; DRC and LVS
@@ -102,7 +108,8 @@ Findings of the plan's reviews
      - serious
      - Size on schematic netlists against 1- and 2-node lists, the paper's lists and
        critical charge; the full set by make target.
-     - Not built: ``brief:upset``.
+     - "Balloon sizing" (``make sizing``); ``make upset-full`` for every set of up to four
+       nodes, not run (its projected time is in "CI budget").
    * - R11
      - Steps of the order of work far above three hours
      - The first step held the package, rules, template, leaves, writers, characteriser
@@ -146,13 +153,65 @@ Findings of the plan's reviews
      - medium
      - RESET_B of every bl_rdffr is always-on, held high from before SLEEP until after
        RESTORE.
-     - Not built: ``brief:cell:bl_rdffr_r4_x1``, ``brief:block``.
+     - Not built: ``brief:cell:bl_rdffr_r4_x1``.
    * - R16
      - bl_iso_and_x1 is no isolation cell (F1 below)
      - See F1.
      - high
      - See F1.
      - See F1.
+   * - R17
+     - The least crossing charge calls failing sets recovered
+     - 8-CE, tt: every failing 3-node set of the oracle (24 sets, both states) recovers at
+       the charge that just flips its nodes, after 12 to 60 ps wrong together, and stays
+       upset from 50 fC on.
+     - high
+     - Every list is struck at its crossing charge, at 50 fC and at 200 fC, and recovers
+       only if it recovers at each. The time its nodes stay wrong together is recorded.
+     - "bl_rlat_r2_x1: SPICE against the oracle" (``make upset-oracle``): 184 of 184 sets
+       and states agree, the 48 failing ones caught at 50 and 200 fC.
+       ``tests/test_upset.py`` (a rung under the crossing charge is not counted, a counted
+       rung that does not recover fails the list). The offset-3 fault on the drawn latch
+       comes with ``blstash:spec:rlat_r2_upsets_recovered``.
+   * - R18
+     - One strike on a shared GATEB writes the balloon
+     - A GATEB shared by every TG, struck once with D opposite the stored value, opens
+       every TG and writes D into all of them, a set that fails by construction.
+     - high
+     - Each TG and the CE it gates have a GATEB inverter of their own, so one strike writes
+       one node. Control nets are struck like balloon nodes, alone and with each balloon
+       node, with D opposite the stored value.
+     - ``tests/test_upset.py`` (each TG's PMOS gate is its own GATEB, driven by one
+       inverter). ``make upset`` in CI strikes ``tests/cases/r2_control_lists.txt`` (27
+       lists, 54 runs) on the 8-CE schematic at tt. The locked rows on the drawn latch:
+       ``blstash:spec:rlat_r2_control_unrecovered``, ``blstash:spec:rlat_r2_control_runs``.
+   * - R19
+     - A Q glitch of exactly zero is not reachable
+     - 8-CE, tt, stored 1, N2 N4 (closure N2 N4 N5, Q's node left out): Q moves a few mV
+       by coupling.
+     - medium
+     - Q stays within 10% of its rail only for lists whose oracle closure leaves out Q's
+       node, and its largest deviation is a figure in mV in every row of the engine's CSV.
+     - ``tests/test_upset.py`` (Q just inside and just past 10%, counted only where the
+       closure leaves Q's node out; R19's closure from the oracle).
+   * - R20
+     - One exit status cannot serve both CI rules
+     - A list that misses would stop CI, though a miss is a listed row; ignoring exit 1
+       would pass a run with 2% charge error.
+     - medium
+     - ``blstash upset`` exits 0 when every run passed its own checks whatever the
+       verdicts, 1 when a run failed its own checks or ngspice failed, and 2 on bad input.
+     - ``tests/test_upset.py`` (each exit status, a charge just past 1%); the signoff
+       run's fault ``upset_sense_reversed`` (exit 1, "never wrong together").
+   * - R21
+     - The float row reads a settling latch, and TG width moves it
+     - D stepped soon after a write reads inner stack nodes still settling; the settled
+       excess at ss grows with TG width.
+     - medium
+     - The float figure comes from a .dc sweep of D with the state set by .ic, and the
+       sizing keeps its excess at ss under the row's 5 nA.
+     - The float column of "Balloon sizing"; the bench on the drawn latch:
+       ``blstash:spec:rlat_r2_float_current``.
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -174,7 +233,9 @@ Cases of the second reading of the plan
      - high
      - A run counts only if every listed node was past VDD/2 on the wrong side at one
        instant; otherwise its charge is raised within the count-limited search.
-     - Not built: ``case:injection_flip``.
+     - ``tests/test_upset.py`` (two nets wrong at separate instants have not crossed; a
+       counted rung that never crossed fails its list; the search halves and bisects
+       within its step count).
    * - C2
      - The retention bench never overwrites the balloon in one direction
      - Storing V over a balloon that already holds V leaves SAVE nothing to do.

@@ -49,21 +49,31 @@ def oracle(out: Path, source: Path) -> None:
     first = found[0]
     lines = [head("oracle", [source]),
              f"# {first['cell']}: SPICE against the oracle\n",
-             f"Every set of {source.stem} struck in both stored states at {first['corner']} on the "
+             f"Every list of {source.parent.name} struck in both stored states at {first['corner']} on the "
              f"ladder of charges, on the {first['netlist'].split()[0]} netlist, by the upset engine "
-             f"(`make upset-oracle`). A set recovers in SPICE only if it recovers at its crossing "
-             f"charge, at 50 fC and at 200 fC.\n"]
+             f"(`make upset-oracle`). A list recovers in SPICE only if it recovers at its crossing "
+             f"charge, at 50 fC and at 200 fC. Each rung gives its verdict and how long the listed "
+             f"nodes stayed wrong together.\n"]
     agree = sum(1 for rows in sets.values() if (rows[0]["oracle"] == "recovered") == (rows[0]["list_recovered"] == "yes"))
-    lines.append(f"| sets and states | oracle and SPICE agree | differ |\n|---|---|---|\n"
+    lines.append(f"| lists and states | oracle and SPICE agree | differ |\n|---|---|---|\n"
                  f"| {len(sets)} | {agree} | {len(sets) - agree} |\n")
-    lines.append("| nodes | D stored | oracle | SPICE | crossing charge (fC) | wrong together at crossing, 50, 200 fC (ps) |")
-    lines.append("|---|---|---|---|---|---|")
+    lines.append("| nodes | D stored | oracle | SPICE | crossing charge (fC) | at the crossing charge | at 50 fC | at 200 fC |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     for (nodes, d), rows in sets.items():
         by = {r["rung"].split(" (")[0]: r for r in rows}
-        together = ", ".join(by[k]["together_ps"] if k in by else "" for k in ("crossing", "50 fC", "200 fC"))
+        rungs = []
+        for key in ("crossing", "50 fC", "200 fC"):
+            r = by.get(key)
+            if r is None:
+                rungs.append("")
+            elif "under the crossing charge" in r["rung"]:
+                rungs.append("under the crossing charge")
+            else:
+                rungs.append(f"{'recovered' if r['recovered'] == 'yes' else 'upset'}, {r['together_ps']} ps")
         spice = "recovered" if rows[0]["list_recovered"] == "yes" else "not recovered"
         mark = "" if (rows[0]["oracle"] == "recovered") == (spice == "recovered") else " (differs)"
-        lines.append(f"| {nodes} | {d} | {rows[0]['oracle']} | {spice}{mark} | {by['crossing']['charge_fc']} | {together} |")
+        lines.append(f"| {nodes} | {d} | {rows[0]['oracle']} | {spice}{mark} | {by['crossing']['charge_fc']} | "
+                     + " | ".join(rungs) + " |")
     out.write_text("\n".join(lines) + "\n")
     print(f"wrote {out}: {len(sets)} sets and states, {len(sets) - agree} differ")
 

@@ -27,11 +27,16 @@ at ss.
 The balloon's topology for recover 2, 3 and 4 exists, with its oracle: a switch-level
 model decided by explicit search and by z3, which proves that every upset of up to
 `recover` nodes recovers in both stored states and every write completes, and lists the
-failing sets that placement must spread (doc/oracle.md). No balloon is drawn yet.
+failing sets that placement must spread (doc/oracle.md). No balloon is drawn yet, but
+the latches bl_rlat_r2_x1 (8 CEs) and bl_rlat_r4_x1 (24 CEs) have netlist descriptions,
+and the upset engine strikes their schematics in SPICE (doc/upset.md): node lists on a
+ladder of charges, with the oracle's verdict beside SPICE's, and each node's critical
+charge beside sg13g2_dlhq_1's.
 A routed block (`block/`, doc/block.md) puts both cells into a design made by the kit's
 flow: kit logic on VDDV, 20 bl_hdrsw_x2 that pdngen inserts, and bl_iso_and_x1 on every
-output. Everything else of the plan (switches of drive 1 and 4, retention latches and
-flip-flops, the upset engine) is listed in `signoff/pending` with the reason it is open.
+output. Everything else of the plan (switches of drive 1 and 4, the drawn retention latches and
+flip-flops, placement by critical radius) is listed in `signoff/pending` with the reason it
+is open.
 
 ## Set-up
 
@@ -44,8 +49,8 @@ characteriser for Liberty and the Verilog models), the main job:
 
     make setup && make build
 
-Run the tests (pytest, the oracle's claims, the kit-deck probe of every rule value, a
-fresh build, the characteriser's check on sg13g2_and2_1, the routed block, the whole
+Run the tests (pytest, the oracle's claims, the upset engine's runs, the kit-deck probe
+of every rule value, a fresh build, the characteriser's check on sg13g2_and2_1, the routed block, the whole
 sign-off run):
 
     make setup && make check
@@ -67,6 +72,15 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
                                                   # build/oracle/CELL.json holds the failing sets
     blstash oracle --recover 3 --derive           # rank the wirings of 16 CEs, search the least TG set
     make oracle                                   # recover 2, 3 and 4, with the paper's lists for 4
+    blstash upset bl_rlat_r2_x1 --corner tt --lists tests/cases/r2_lists.txt
+                                                  # strike each list in both stored states on
+                                                  # the ladder (crossing charge, 50, 200 fC):
+                                                  # build/upset/CELL/LISTS/CORNER.csv
+    blstash upset bl_rlat_r4_x1 --corner ss --lists tests/cases/r4_paper_qnu.txt
+    blstash upset bl_rlat_r4_x1 --qcrit           # each node's critical charge, both states
+    blstash upset --kit sg13g2_dlhq_1 --qcrit     # the kit latch's storage nodes, extracted
+    make upset                                    # CI's upset runs; upset-oracle, qcrit,
+                                                  # upset-full and sizing are longer studies
     blstash rules                                 # the kit rule values the generator draws with
     blstash rules --probe                         # the kit's DRC deck confirms each of them
     python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"
@@ -80,7 +94,11 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
                                                   # and always-on nets; exit 1 if one fails
 
 A name the library does not have is an error that lists the cells that exist (exit 2), and
-so is a recover outside 2 to 4.
+so is a recover outside 2 to 4. `blstash upset` prints `recovered = N`, `unrecovered = N`
+and `runs = N` (lists times stored states); it exits 0 when every run passed its own checks
+whatever the verdicts, 1 when a run failed its own checks (charge off by more than 1%, a
+latch not at rest before the strike, a list never wrong together at 200 fC) or ngspice
+failed, and 2 on bad input (an unknown cell, corner or node, a garbled list).
 The Python API returns gdsfactory Components; a value the library does not offer raises
 ValueError naming the allowed values, and a cell of the plan that is not built yet raises
 `blstash.api.NotBuilt`.
@@ -102,10 +120,13 @@ not a sign-off.
                      rules_probe.py, template.py, leaves/, cells/ (one file per family),
                      schematic.py, views.py, library.py, api.py, cli.py, char/ (the
                      characteriser and the Liberty writer), balloon.py (the balloon's
-                     topology), oracle/ (its explicit search and z3 proofs)
+                     topology), oracle/ (its explicit search and z3 proofs), upset/ (the
+                     SPICE upset engine)
     block/           the routed block: Verilog, constraints, the ORFS config.mk, pdngen's
                      Tcl and the odb steps around it (src/blstash/block/ holds its checks)
     tools/           qnu_lists.py, which writes the paper's QNU lists into tests/cases/;
+                     upset_lists.py, the engine's node lists; upset_table.py and
+                     balloon_sizing.py, which write the upset tables of doc/;
                      hdrsw_estimate.py, the header switch's on-resistance from one device
     lef/ spice/ verilog/ lib/   committed views, one folder a view, written by the
                      generator and the characteriser (`make views`)
