@@ -382,7 +382,8 @@ Findings on the balloon oracle
      - medium
      - The oracle takes the fight as X. The write still completes because CE11 holds once
        N10 changes. SPICE sizing must show the TG winning at ss, or CE11 is gated.
-     - ``make oracle`` (the write claim); not built: ``case:tg_fight_ce11``.
+     - ``make oracle`` (the write claim). "Balloon sizing": at ss with the chosen widths
+       both writes complete and N11 passes VDD/2 210 ps after GATE rises.
    * - O4
      - A cut CE input can leave the upset claim passing
      - With CE2's loop input (N1) cut instead of its input from N23, every upset of up
@@ -471,3 +472,65 @@ Findings on the routed block
      - The Via2 step, and the supplies check that every bl cell's stripe has a VDDR via.
      - The supplies check in ``make block`` (29 of 29 reached); the routed item's LVS,
        which on that run reported port vddr lacking 36 PMOS bodies and sources.
+
+Findings on the upset engine
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - U1
+     - A coarse time step delivers the wrong charge
+     - With the step bounded only by a 20 ps maximum, ngspice sampled the 5 ps rise so
+       coarsely that a 5 fC strike delivered 5.21 fC, 4% over.
+     - medium
+     - A PWL source with a corner every 5 ps through the rise and every 20 ps through the
+       tail makes the simulator step there; every run integrates its sources and fails
+       past 1%.
+     - Every run's own charge check; ``tests/test_upset_hand.py`` (20 fC delivered within
+       0.02% of the integral of the double exponential).
+   * - U2
+     - A strike of the wrong sense reads as a recovery
+     - A node at 1 charged from VDDR is pushed past its own rail, nothing crosses, and
+       every node is back at its rail at the end of the run.
+     - high
+     - A counted rung must have crossed together, and a list that is not wrong together at
+       200 fC fails its run.
+     - The signoff run's fault ``upset_sense_reversed`` (22 of 22 paper runs fail their
+       checks with "never wrong together"); ``tests/test_upset_hand.py`` (a reversed
+       strike of 200 fC moves no node across, the right one does).
+   * - U3
+     - No frequency where the node's susceptance dominates
+     - The on PMOS stack gives N2 a conductance of 117 uS, which passes its susceptance only
+       near 6 GHz, and above that its capacitance falls from 3.0 to 2.2 fF as the inner
+       stack node stops sharing charge.
+     - low
+     - C_total for the critical-charge hand check is read as Im(Y) / (2 pi f) at 10 and
+       100 MHz, where it is flat within 0.01%; an AC run is a linear solve, so the large
+       conductance does not blur it.
+     - ``tests/test_upset_hand.py`` (flat within 0.1% between the two frequencies).
+   * - U4
+     - At the first widths the balloon's nodes were easier to flip than the kit latch's
+     - With 300/420 nm CEs the least critical charge of a 24-CE node at tt was 5.09 fC
+       (N1, D = 1 stored), against 7.27 fC for sg13g2_dlhq_1's qint.
+     - medium
+     - The balloon sizing widened the CEs to 420/640 nm, which brings the least to dlhq_1's
+       within the engine's resolution.
+     - "Balloon sizing" (``make sizing``); "Critical charges" (``make qcrit``).
+   * - U5
+     - The 24-CE write is slow at ss
+     - The new value travels round the loops one CE at a time, so the last node settles
+       about 1 ns after GATE rises; a 0.5 ns write pulse lost the write at 560/840 nm CEs
+       with 420 nm TGs.
+     - medium
+     - None in the balloon: the sizing writes with a 1 ns pulse, and the least GATE pulse
+       width of each drawn latch is a characterised figure.
+     - "Balloon sizing" (the write column at ss). The least pulse width on the drawn latch
+       comes with its characterisation (``brief:cell:bl_rlat_r2_x1``).

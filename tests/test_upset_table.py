@@ -38,7 +38,7 @@ def test_oracle_table_marks_a_difference(tmp_path):
     done = _tool("oracle", tmp_path / "t.md", source)
     assert done.returncode == 0, done.stderr
     text = (tmp_path / "t.md").read_text()
-    assert "| 2 | 1 | 1 |" in text
+    assert "| 2 | 1 | 1 | 1 | 1 |" in text
     assert "| N1 N2 N3 | 1 | fails | recovered (differs) |" in text
     assert "| N1 | 0 | recovered | recovered |" in text
 
@@ -76,8 +76,8 @@ def test_missing_column_and_missing_file_are_refused(tmp_path):
 
 
 def test_qcrit_table_picks_the_least_in_both_orders(tmp_path):
-    rows = [dict(cell="c", corner="tt", netlist="n", node="N1", stored_d=0, node_value=0, qcrit_fc="7.1", check="ok"),
-            dict(cell="c", corner="tt", netlist="n", node="N2", stored_d=1, node_value=0, qcrit_fc="5.2", check="ok")]
+    rows = [dict(cell="c", corner="tt", netlist="n", node="N1", stored_d=0, node_value=0, qcrit_fc="7.1", below_fc="7.05", check="ok"),
+            dict(cell="c", corner="tt", netlist="n", node="N2", stored_d=1, node_value=0, qcrit_fc="5.2", below_fc="5.16", check="ok")]
     for order in (rows, rows[::-1]):
         source = _write(tmp_path / "q.csv", QCRIT_COLUMNS, order)
         done = _tool("qcrit", tmp_path / "t.md", source)

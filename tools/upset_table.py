@@ -11,7 +11,7 @@ from pathlib import Path
 
 ORACLE_NEEDS = {"cell", "corner", "netlist", "nodes", "stored_d", "rung", "charge_fc", "together_ps",
                 "list_recovered", "oracle", "check"}
-QCRIT_NEEDS = {"cell", "corner", "netlist", "node", "stored_d", "node_value", "qcrit_fc", "check"}
+QCRIT_NEEDS = {"cell", "corner", "netlist", "node", "stored_d", "node_value", "qcrit_fc", "below_fc", "check"}
 
 
 def read(path: Path, needs: set) -> list[dict]:
@@ -49,14 +49,17 @@ def oracle(out: Path, source: Path) -> None:
     first = found[0]
     lines = [head("oracle", [source]),
              f"# {first['cell']}: SPICE against the oracle\n",
-             f"Every list of {source.parent.name} struck in both stored states at {first['corner']} on the "
+             f"Every list of {source.parent.name}.txt struck in both stored states at {first['corner']} on the "
              f"ladder of charges, on the {first['netlist'].split()[0]} netlist, by the upset engine "
              f"(`make upset-oracle`). A list recovers in SPICE only if it recovers at its crossing "
              f"charge, at 50 fC and at 200 fC. Each rung gives its verdict and how long the listed "
              f"nodes stayed wrong together.\n"]
     agree = sum(1 for rows in sets.values() if (rows[0]["oracle"] == "recovered") == (rows[0]["list_recovered"] == "yes"))
-    lines.append(f"| lists and states | oracle and SPICE agree | differ |\n|---|---|---|\n"
-                 f"| {len(sets)} | {agree} | {len(sets) - agree} |\n")
+    failing = [rows for rows in sets.values() if rows[0]["oracle"] == "fails"]
+    at_crossing = sum(1 for rows in failing for r in rows if r["rung"] == "crossing" and r["recovered"] == "yes")
+    lines.append(f"| lists and states | oracle and SPICE agree | differ | the oracle fails | of those, recovered "
+                 f"at the crossing charge alone |\n|---|---|---|---|---|\n"
+                 f"| {len(sets)} | {agree} | {len(sets) - agree} | {len(failing)} | {at_crossing} |\n")
     lines.append("| nodes | D stored | oracle | SPICE | crossing charge (fC) | at the crossing charge | at 50 fC | at 200 fC |")
     lines.append("|---|---|---|---|---|---|---|---|")
     for (nodes, d), rows in sets.items():
@@ -81,7 +84,9 @@ def oracle(out: Path, source: Path) -> None:
 def qcrit(out: Path, sources: list[Path]) -> None:
     lines = [head("qcrit", sources), "# Critical charges\n",
              "The least charge of a 50 ps double-exponential strike that moves one node past VDD/2, "
-             "in hold mode, by the upset engine's bisection to 1% (`make qcrit`).\n"]
+             "in hold mode, by the upset engine's bisection to 1% (`make qcrit`). Each figure is the "
+             "least charge that crossed, beside the most that did not, so figures that are equal here "
+             "agree within 1%.\n"]
     for source in sources:
         found = read(source, QCRIT_NEEDS)
         first = found[0]
@@ -89,8 +94,10 @@ def qcrit(out: Path, sources: list[Path]) -> None:
         lines.append(f"## {first['cell']}, {first['corner']}\n")
         lines.append(f"Netlist: {first['netlist']}. Least: {low['node']} at {low['node_value']} "
                      f"(D = {low['stored_d']} stored), {low['qcrit_fc']} fC.\n")
-        lines.append("| node | D stored | node at | critical charge (fC) |\n|---|---|---|---|")
-        lines += [f"| {r['node']} | {r['stored_d']} | {r['node_value']} | {r['qcrit_fc']} |" for r in found]
+        lines.append("| node | D stored | node at | critical charge (fC) | most that did not cross (fC) |\n"
+                     "|---|---|---|---|---|")
+        lines += [f"| {r['node']} | {r['stored_d']} | {r['node_value']} | {r['qcrit_fc']} | {r['below_fc']} |"
+                  for r in found]
         lines.append("")
     out.write_text("\n".join(lines))
     print(f"wrote {out}")

@@ -11,8 +11,8 @@ PORTS = ("D", "GATE", "Q", "VDDR", "VDDV", "VSS")
 @dataclass(frozen=True)
 class Sizes:
     """Device widths of a balloon latch, nm."""
-    ce_n: int = 300
-    ce_p: int = 420
+    ce_n: int = 420
+    ce_p: int = 640
     tg_n: int = 420
     tg_p: int = 420
     # each GATEB inverter drives one TG PMOS and one gated CE's NMOS
@@ -33,7 +33,9 @@ class Sizes:
         return ces + tgs
 
 
-# design choice until the balloon sizing sets them
+# the balloon sizing's choice: the least total width at which every 1- and 2-node set and
+# the paper's lists recover at tt and ss, the TGs win their writes at ss, no node's critical
+# charge is under sg13g2_dlhq_1's, and a floating D adds under 5 nA at ss
 SIZES = Sizes()
 
 

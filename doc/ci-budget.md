@@ -55,6 +55,24 @@ to 4.2 ns). The signoff run also simulates: the iso_and_float bench at tt and ss
 same two in a copy with the plain-inverter fault planted, the hdrsw_x2 bench at tt and
 ss, and its own arcs, logic and leakage decks for both cells.
 
+The upset engine makes one ngspice run for each strike, and a list in one stored state
+takes 9 runs (the two fixed rungs and the 7-step crossing search) when every run passes its
+own checks. On one core, as a whole process with three runs each, two lists in both stored
+states (36 runs) took a median of 23.7 s (20.3 to 24.2) on bl_rlat_r2_x1's schematic and
+41.3 s (39.4 to 46.4) on bl_rlat_r4_x1's, with the sized devices. That is 1.52 runs a
+second for the 8-CE balloon and 0.87 for the 24-CE one, Python's start included.
+
+| upset run | lists x states | ngspice runs | CPU seconds at those rates |
+|---|---|---|---|
+| the paper's lists on bl_rlat_r4_x1, tt and ss | 44 | 396 | 455 |
+| every 1- and 2-node list of bl_rlat_r2_x1, tt | 72 | 648 | 426 |
+| every control list of bl_rlat_r2_x1, tt | 54 | 486 | 320 |
+
+On two cores that is about 10 minutes for `make upset`. The full enumeration of the 24-CE
+balloon (`make upset-full`: every set of one to four nodes, 12,950 sets in two stored states,
+25,900 lists a corner) is 233,100 runs a corner, about 74 CPU hours, so about 9.3 hours a
+corner on 8 cores and 18.6 hours for tt and ss. It is not run in CI.
+
 At these rates a library of 10 combinational cells at two corners would take about 8 minutes of
 characterisation on two cores. The sequential cells add constraint searches, which start
 from the neighbouring point's bracket and are limited by a count of steps.

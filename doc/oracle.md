@@ -136,9 +136,10 @@ In the 24-CE balloon CE11 is not gated, as in the paper's text, so the TG on N11
 CE11 at the start of a write. The fight ends once CE10 has passed the new N9 and N1 to N10,
 because CE11's inputs (N10 and N2) then disagree and CE11 holds. With the fight taken as
 X the write still completes in both directions, and the run counts a fight in 112 of the
-263 reachable states. A SPICE run must still show that the TG wins the fight at ss, or
-CE11 must be gated (pending row `case:tg_fight_ce11`). Without any one of the five TGs,
-some write fails.
+263 reachable states. In SPICE the TG wins the fight at ss at every point of the balloon
+sizing's grid, and with the chosen widths N11 passes VDD/2 210 ps after GATE rises
+("Balloon sizing"), so CE11 stays ungated. Without any one of the five TGs, some write
+fails.
 
 ## The paper's lists and case analysis
 

@@ -129,3 +129,54 @@ the verdicts, 1 when a run failed its own checks or ngspice failed, and 2 on bad
 | critical-charge bisection | 1%, within 20 runs after the run at 200 fC |
 | charge delivered | within 1% of the stated charge |
 | storage nodes at rest, recovered, and Q | within 10% of VDD of the rail |
+
+## Hand checks
+
+Three checks in the tests compare the engine with a hand calculation or a second
+simulation, on the 8-CE schematic at tt:
+
+| check | engine | second figure |
+|---|---|---|
+| N2's critical charge (node at 1) with a strike far shorter than the node's RC (rise 0.5 ps, fall 1 ps) | 1.686 fC | C_total x VDD/2 = 3.002 fF x 0.6 V = 1.801 fC, within the 25% allowed |
+| charge delivered by one 20 fC strike | 20.004 fC | the integral of its double exponential over the run, 20.000 fC, within the 0.2% allowed |
+| a 200 fC strike on N2 and N7 with its sense reversed | no node crosses VDD/2 | the same strike with the right sense crosses |
+
+C_total is read from an AC run on the node in hold mode as Im(Y) / (2 pi f) at 10 and
+100 MHz, where it is flat within 0.01%. It takes every device and wire on the node, and
+the on PMOS stack's conductance does not blur it.
+
+## Results
+
+The runs below used the balloon sizing's widths (CE NMOS and PMOS 0.42 and 0.64 um, TG
+NMOS and PMOS 0.42 um) on the schematic netlists, with four runs at a time, on 2026-12-20.
+The CSV files are in build/upset/.
+
+| cell | lists | corner | lists x states | recovered | not recovered | ngspice runs | command |
+|---|---|---|---|---|---|---|---|
+| bl_rlat_r4_x1 | the paper's eleven QNU lists | tt | 22 | 22 | 0 | 198 | `make upset` |
+| bl_rlat_r4_x1 | the paper's eleven QNU lists | ss | 22 | 22 | 0 | 198 | `make upset` |
+| bl_rlat_r2_x1 | every set of 1 and 2 nodes | tt | 72 | 72 | 0 | 648 | `make upset` |
+| bl_rlat_r2_x1 | every GATEB net, alone and with each node | tt | 54 | 54 | 0 | 486 | `make upset` |
+| bl_rlat_r2_x1 | every set of 1 to 3 nodes | tt | 184 | 136 | 48 | 1,656 | `make upset-oracle` |
+
+SPICE and the oracle agree on all 184 sets and states of the 8-CE balloon ("bl_rlat_r2_x1:
+SPICE against the oracle"). The 48 that do not recover are the oracle's 24 failing 3-node
+sets in both states. Every one of them recovers at its own crossing charge, after 12 to
+60 ps with its nodes wrong together, and stays upset at 50 and 200 fC, as review R17
+found on a stand-in balloon.
+
+| figure | paper lists, tt | paper lists, ss | 1- and 2-node lists, tt | control lists, tt |
+|---|---|---|---|---|
+| crossing charge (fC) | 7.76 to 12.5 | 5.73 to 8.46 | 7.43 to 11.5 | 7.12 to 10.5 |
+| longest recovery after the strike (ps) | 900 | 1,244 | 678 | 644 |
+| largest Q deviation where Q must hold (mV) | 3.12 | 3.01 | 8.23 | 4.34 |
+| largest delivered-charge error | 0.044% | 0.025% | 0.044% | 0.030% |
+
+The largest Q deviation where Q must hold is 8.23 mV (N4 N6, D = 0 stored, 200 fC), far
+inside the 120 mV allowed. No list was struck at a fixed rung under its crossing charge.
+
+The critical charges of every node of both balloons and of sg13g2_dlhq_1's storage nodes
+are in "Critical charges" (`make qcrit`). At tt the least of each is 7.273 fC: N3 with
+D = 1 stored in the 8-CE balloon, N1 with D = 1 stored in the 24-CE one, and qint at 1 in
+dlhq_1. The three agree within the bisection's 1%. The balloon sizing's finer search put
+the 24-CE least at 7.256 fC against dlhq_1's 7.246 fC.
