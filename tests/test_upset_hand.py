@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -174,3 +175,49 @@ def test_a_list_that_never_crosses_counts_its_runs(tmp_path, tt, monkeypatch):
     out = engine.ladder(s, tt, ("N2", "N7"), 0, tmp_path / "ladder")
     assert "never wrong together" in out.failure
     assert out.runs == len(made) == len(engine.LADDER)
+
+
+# the engine's waveform figures against ngspice's own measures of the same run
+
+def _measures(log: str) -> dict[str, float]:
+    found = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        found[name.lower()] = float(value)
+    return found
+
+
+def test_waveform_figures_against_ngspice_measures(tmp_path, tt):
+    s = _subject(tmp_path)
+    net, d, charge = "N2", 0, 20e-15
+    assert s.expected(net, d) == 1
+    folder = tmp_path / "run"
+    run = engine.strike(s, tt, (net,), d, d, charge, folder)
+    assert run.crossed and run.recovered
+
+    half, band = tt.vdd / 2, engine.RAIL_TOL * tt.vdd
+    window = f"from={deck.STRIKE:g} to={deck.STOP:g}"
+    lines = [f"meas tran qmax max v(q) {window}",
+             f"meas tran tdown when v({deck.probe(net)})={half:g} fall=1 {window}",
+             f"meas tran tup when v({deck.probe(net)})={half:g} rise=1 {window}"]
+    # the last time each storage node that left its band came back (a measure that finds
+    # no crossing is an error in ngspice, so the nodes that stayed in are left out)
+    w = read_wrdata(folder / "w.txt", deck.waves(s, Strike((net,), charge, (1,))))
+    after = w["time"] >= deck.STRIKE
+    left = []
+    for n in s.nodes:
+        rail = s.expected(n, d) * tt.vdd
+        v = w[f"v({deck.probe(n)})"][after]
+        for side, level in (("low", rail - band), ("high", rail + band)):
+            if np.min(v) < level < np.max(v):
+                left.append(f"back_{n.lower()}_{side}")
+                lines.append(f"meas tran {left[-1]} when v({deck.probe(n)})={level:g} cross=last {window}")
+    text = (folder / "run.sp").read_text().replace(".endc", "\n".join(lines) + "\n.endc")
+    got = _measures(spice.run(tmp_path / "meas", text, ["w.txt"]))
+
+    # Q rests at 0 with D = 0, so its deviation is its maximum
+    assert got["qmax"] == pytest.approx(run.q_dev, rel=1e-3, abs=1e-4)
+    assert got["tdown"] - deck.STRIKE == pytest.approx(run.crossing, abs=2 * engine.RESAMPLE)
+    assert got["tup"] - got["tdown"] == pytest.approx(run.together, abs=2 * engine.RESAMPLE)
+    assert left, "no storage node left its band"
+    backs = [got[key] for key in left]
+    assert max(backs) - deck.STRIKE == pytest.approx(run.recovery, abs=2 * engine.RESAMPLE)

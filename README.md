@@ -135,5 +135,6 @@ not a sign-off.
     signoff/         the sign-off configuration, the locked limits and the open list
     tests/           pytest; tests/cases/ holds inputs the project wrote, tests/faults/
                      the planted faults that signoff applies to a copy
-    doc/             review table, datasheet, characterisation, oracle, the routed block,
-                     CI budget
+    doc/             review table, datasheet, characterisation, oracle, the upset engine
+                     with its tables (SPICE against the oracle, critical charges), balloon
+                     sizing, the routed block, CI budget
