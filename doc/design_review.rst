@@ -523,7 +523,7 @@ Findings on the upset engine
      - medium
      - The balloon sizing widened the CEs to 420/640 nm, which brings the least to dlhq_1's
        within the engine's 1% (7.256 against 7.246 fC in a search to 0.1%), a slim margin
-       that the drawn cell's wiring capacitance can only widen.
+       that the drawn cell's wiring capacitance is expected to widen.
      - "Balloon sizing" (``make sizing``); "Critical charges" (``make qcrit``).
    * - U5
      - The 24-CE write is slow at ss

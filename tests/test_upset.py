@@ -480,6 +480,8 @@ def _list_file(tmp_path, text: str) -> str:
     ((CELL, "--corner", "tt"), None, "give --lists FILE or --qcrit"),
     ((CELL, "--corner", "tt", "--qcrit", "--lists"), "N2\n", "give --lists FILE or --qcrit"),
     (("--kit", "sg13g2_dlhq_1", "--corner", "tt", "--lists"), "N2\n", "a kit latch takes --qcrit only"),
+    (("--kit", "sg13g2_dlhq_1", "--corner", "tt", "--qcrit", "--netlist"), "* not read\n",
+     "a kit latch takes --qcrit only"),
     ((CELL, "--corner", "tt", "-j", "-1", "--lists"), "N2\n", "jobs=-1: at least 1"),
 ])
 def test_bad_input_exits_2(monkeypatch, tmp_path, capsys, args, text, match):

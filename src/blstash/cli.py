@@ -190,8 +190,8 @@ def _upset(args) -> int:
         raise BlstashError("upset: name a balloon cell, or give --kit CELL")
     if bool(args.lists) == args.qcrit:
         raise BlstashError("upset: give --lists FILE or --qcrit")
-    if args.kit and args.lists:
-        raise BlstashError("upset: a kit latch takes --qcrit only")
+    if args.kit and (args.lists or args.netlist):
+        raise BlstashError("upset: a kit latch takes --qcrit only, on its extracted netlist")
     corners = spice.pick(args.corner)
     jobs = args.jobs or pool_size()
     if jobs < 1:
@@ -219,7 +219,7 @@ def _upset(args) -> int:
             path = part / f"{corner.name}.csv"
             report.write(path, report.QCRIT_COLUMNS, report.qcrit_rows(subject, corner.name, found))
             print(f"{name} {corner.name}: critical charge of {len(subject.nodes)} nodes in both states "
-                  f"({sum(c.runs for c in found)} runs after the top, {time.monotonic() - t0:.0f} s)")
+                  f"({sum(c.runs for c in found)} ngspice runs, {time.monotonic() - t0:.0f} s)")
             for c in found:
                 value = subject.expected(c.net, c.d)
                 got = f"{c.charge * 1e15:.4g} fC" if c.charge is not None else f"failed: {c.failure}"
