@@ -7,48 +7,48 @@ main followed by `HOME= bash .ci/run`, a cold set-up each time (empty uv cache, 
 packages fetched again), pinned to cores 0 and 1 as `taskset -c 0,1` pins them.
 
 Runs: two runs on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB, pinned to
-two cores, both of commit "block doc: where PDN-0112 was seen, SLEEP_ACK's switch", timed
-by `farm-bench -n 2 --warmup 0 --pin 0,1` around the clone and `.ci/run`. Only commands
-that read logs ran beside them. Run 1 is the slower: its oracle, rules-probe and lib
-stages took 1.2 to 2.6 times their run-2 times, with the same work, and no cause was
-found.
+two cores, both of commit "open list: the full enumeration of the 24-CE balloon has not been
+run", each timed as one whole process (no warm-up) around the clone and `.ci/run`. Only
+commands that read logs ran beside them.
 
 | stage | what it does | run 1 / run 2 (s) |
 |---|---|---|
-| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 27 / 18 |
-| pytest | `make test` (643 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures and the engine, the oracle on 8- and 16-CE balloons, bl_hdrsw_x2 built, extracted and its bench run at tt and ss, the block checks on databases OpenROAD writes) | 116 / 85 |
-| oracle | `make oracle`: the balloon's claims for recover 2, 3 and 4 by explicit search and z3, two processes | 181 / 92 |
-| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 35 rules | 50 / 19 |
-| cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 1 / 0 |
-| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss | 146 / 125 |
-| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 47 / 33 |
-| block | `make block`: the routed block through ORFS on two cores, with its checks after pdngen, after placement and on the final database | 157 / 131 |
-| signoff | `signoff run signoff/blstash.toml` whole; its routed item took 59 / 59 s, and its faults item 142 / 160 s, most of it the recover-4 oracle on the clean and the patched copy and the block flow to placement in the copy with ISO buffered | 206 / 248 |
-| whole `.ci/run` | wall time, median of the two (min to max) | 847 (756 to 938) |
+| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 22 / 26 |
+| pytest | `make test` (780 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures, the characteriser and the upset engine, the oracle on 8- and 16-CE balloons, bl_hdrsw_x2 built, extracted and its bench run at tt and ss, the block checks on databases OpenROAD writes) | 149 / 144 |
+| oracle | `make oracle`: the balloon's claims for recover 2, 3 and 4 by explicit search and z3, two processes | 136 / 110 |
+| upset | `make upset`: the paper's lists on bl_rlat_r4_x1 at tt and ss, every 1- and 2-node list and every control list of bl_rlat_r2_x1 at tt, 1,530 ngspice runs, two at a time | 691 / 572 |
+| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 35 rules | 24 / 28 |
+| cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 1 / 1 |
+| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss | 96 / 113 |
+| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 33 / 40 |
+| block | `make block`: the routed block through ORFS on two cores, with its checks after pdngen, after placement and on the final database | 149 / 161 |
+| signoff | `signoff run signoff/blstash.toml` whole; its routed item took 76 / 84 s, and its faults item 336 / 400 s: the recover-4 oracle on the clean and the patched copy, the block flow to placement in the copy with ISO buffered, and the paper's lists at tt on the clean copy and with the strike's sense reversed | 413 / 494 |
+| whole `.ci/run` | wall time, median of the two (min to max) | 1,711 (1,697 to 1,724) |
 
-The block stage is mostly ORFS. In run 2 its own stage times add up to 67 s: detailed
-routing 34 s, global routing with the Via2 step 21 s, clock tree 4 s, the GDS merge and
-the final report 6 s, synthesis, floorplan with pdngen and placement 2 s. The rest of the
-stage is tool start-up, the three `blstash block-check` runs (each reads the database
-through OpenROAD's Python) and the removal of the last run.
+The upset stage is now the longest, a third of the run or more. The block stage is mostly
+ORFS. In run 2 its own stage times add up to 101 s: detailed routing 44 s, global routing
+with the Via2 step 31 s, clock tree 7 s, the GDS merge and the final report 9 s, synthesis,
+floorplan with pdngen and placement 10 s. The rest of the stage is tool start-up, the three
+`blstash block-check` runs (each reads the database through OpenROAD's Python) and the
+removal of the last run.
 
 The oracle's recover-4 run dominates its stage: every set of one to five of the 24 nodes
 in both stored states (110,908 searches) and 182 z3 queries. On one core it takes a median
-of 144 s (doc/oracle.md). It runs twice more inside the signoff run, for the
+of 144 s ("The balloon and its oracle"). It runs twice more inside the signoff run, for the
 `ce_input_cut` fault, where the patched copy stops after the sets of four nodes.
 
 The characteriser runs one ngspice process a table, two at a time on two cores:
 
 | cell | corner | ngspice runs | what they are | seconds, all runs (run 1 / run 2) | longest run |
 |---|---|---|---|---|---|
-| bl_iso_and_x1 | tt | 5 | A to Y and ISO to Y tables (49 points, both edges), two quiet toggles (7 slews), leakage (4 states) | 52.0 / 42.4 | 18.9 / 15.5 |
-| bl_iso_and_x1 | ss | 5 | the same | 50.9 / 40.6 | 20.2 / 16.7 |
-| bl_hdrsw_x2 | tt | 2 | SLEEP to SLEEP_ACK table on the netlist with wire resistance, leakage (2 states) | 89.9 / 73.7 | 89.3 / 73.3 |
-| bl_hdrsw_x2 | ss | 2 | the same | 84.9 / 79.2 | 84.2 / 78.5 |
-| sg13g2_and2_1 | tt | 5 | A to X and B to X tables, two quiet toggles, leakage | 37.8 / 28.5 | |
-| sg13g2_and2_1 | ss | 5 | the same | 38.1 / 25.0 | |
+| bl_iso_and_x1 | tt | 5 | A to Y and ISO to Y tables (49 points, both edges), two quiet toggles (7 slews), leakage (4 states) | 29.3 / 40.3 | 10.8 / 15.4 |
+| bl_iso_and_x1 | ss | 5 | the same | 30.4 / 39.9 | 12.4 / 16.1 |
+| bl_hdrsw_x2 | tt | 2 | SLEEP to SLEEP_ACK table on the netlist with wire resistance, leakage (2 states) | 48.8 / 65.8 | 48.5 / 65.3 |
+| bl_hdrsw_x2 | ss | 2 | the same | 64.1 / 69.2 | 63.7 / 68.9 |
+| sg13g2_and2_1 | tt | 5 | A to X and B to X tables, two quiet toggles, leakage | 26.3 / 32.2 | |
+| sg13g2_and2_1 | ss | 5 | the same | 29.1 / 31.8 | |
 
-A table of 49 points took at most 20 s on a netlist with capacitance only, and 73 to 89 s
+A table of 49 points took at most 16 s on a netlist with capacitance only, and 49 to 69 s
 on bl_hdrsw_x2's, which carries 59 wire resistors. The points at the lightest load cost most, because
 the longest time step follows the output edge (1 ps there) over the whole input ramp (up
 to 4.2 ns). The signoff run also simulates: the iso_and_float bench at tt and ss, the

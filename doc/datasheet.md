@@ -3,7 +3,7 @@
 Figures of the built cells against the kit's own, each naming the run that made it. All
 simulated figures are on netlists extracted by `signoff extract` (Magic, C only) with the
 kit's models, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C, res and cap wcs). Liberty
-figures come from the characteriser ("Characterisation" in doc/characterisation.md).
+figures come from the characteriser ("Characterisation").
 bl_hdrsw_x2 is extracted with wire resistance as well, because its straps count in its
 on-resistance.
 
@@ -71,7 +71,7 @@ as the kit's Liberty states it.
 | | ss | 953.9 (A & !ISO) | 846.3 (A & B) | 854.9 (A & B) |
 
 The cell's extra leakage is the ISO inverter's. The engine's check against the kit's
-tables is in doc/characterisation.md, section "Check against the kit".
+tables is in "Characterisation", section "Check against the kit".
 
 Where the area goes: the cell is double height, and the always-on island keeps 2.10 um
 (NW.b1 of 1.8 um plus the kit's largest NWell overhang of 0.30 um) from both sides, so
