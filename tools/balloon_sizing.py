@@ -442,10 +442,6 @@ def refine_ties(subject: su.Subject, corner: spice.Corner, c: dict, against: flo
 
 # (a) upsets on the ladder
 
-def _run_name(nets, d: int) -> str:
-    return f"{'-'.join(nets)}_d{d}"
-
-
 def measure_upsets(point: Point, subject: su.Subject, corner: spice.Corner, node_lists, out: Path,
                    work: Path, jobs: int) -> dict:
     vdd = corner.vdd
@@ -461,7 +457,7 @@ def measure_upsets(point: Point, subject: su.Subject, corner: spice.Corner, node
             for o in found:
                 # the waves of a list that recovered are not kept
                 if o.recovered(vdd):
-                    shutil.rmtree(work / _run_name(o.nets, o.d), ignore_errors=True)
+                    shutil.rmtree(work / engine.run_name(o.nets, o.d), ignore_errors=True)
             return dict(corner=corner.name, outcomes=[
                 dict(nets=list(o.nets), d=o.d, recovered=o.recovered(vdd), oracle=o.oracle) for o in found])
 

@@ -154,7 +154,7 @@ class Outcome:
         return self.failure is None and all(self.rung_passed(r, vdd) for r in self.rungs if r.counted)
 
 
-def _name(nets: tuple[str, ...], d: int) -> str:
+def run_name(nets: tuple[str, ...], d: int) -> str:
     return f"{'-'.join(nets)}_d{d}"
 
 
@@ -235,13 +235,13 @@ def pool(tasks, jobs: int):
 
 def upsets(subject: Subject, corner: Corner, lists, folder: Path, jobs: int,
            header: list[str] | None = None) -> list[Outcome]:
-    tasks = [(lambda nets=nets, d=d: ladder(subject, corner, nets, d, folder / _name(nets, d), header))
+    tasks = [(lambda nets=nets, d=d: ladder(subject, corner, nets, d, folder / run_name(nets, d), header))
              for nets in lists for d in (0, 1)]
     return pool(tasks, jobs)
 
 
 def criticals(subject: Subject, corner: Corner, folder: Path, jobs: int,
               header: list[str] | None = None) -> list[Critical]:
-    tasks = [(lambda net=net, d=d: critical(subject, corner, net, d, folder / _name((net,), d), header=header))
+    tasks = [(lambda net=net, d=d: critical(subject, corner, net, d, folder / run_name((net,), d), header=header))
              for net in subject.nodes for d in (0, 1)]
     return pool(tasks, jobs)
