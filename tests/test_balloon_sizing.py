@@ -259,3 +259,21 @@ def test_doc_without_its_markers_fails(tmp_path):
     doc.write_text(f"# Balloon sizing\n\n{sizing.DOC_START}\nold\n{sizing.DOC_END}\n\nafter\n")
     sizing.write_doc(doc, [sizing.DOC_START, "new", sizing.DOC_END])
     assert doc.read_text() == f"# Balloon sizing\n\n{sizing.DOC_START}\nnew\n{sizing.DOC_END}\n\nafter\n"
+
+
+def test_fight_time_against_ngspice_measure(tmp_path):
+    # the chosen point at ss, a write of 1 over 0: the tool's N11 crossing against ngspice's own
+    ss = spice.pick(["ss"])[0]
+    path = sizing.netlist_file(tmp_path, MIDDLE, sizing.RECOVER)
+    rise, _ = sizing.write_times()
+    deck = sizing.write_deck(path, ss, 1, "a write of 1 with a measure")
+    node = sizing.probe(sizing.FIGHT_NODE)
+    deck = deck.replace(".endc", f"meas tran tfight when {node}={ss.vdd / 2:g} rise=1 from={rise:g}\n.endc")
+    log = spice.run(tmp_path / "write", deck, ["w.txt"])
+    w = sizing.read_wrdata(tmp_path / "write" / "w.txt", sizing.write_waves())
+    found = sizing.judge_write(w, 1, ss.vdd, "write")
+
+    measured = [float(line.split("=")[1].split()[0]) for line in log.splitlines() if line.startswith("tfight")]
+    assert len(measured) == 1, log[-2000:]
+    assert found["complete"]
+    assert found["fight_ps"] == pytest.approx((measured[0] - rise) * 1e12, abs=1.0)
