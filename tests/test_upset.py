@@ -547,3 +547,15 @@ def test_list_files_are_what_the_tool_writes(tmp_path, capsys):
     counts = [len(lists.read_nets(CASES / name, r2_nets)) for name in names[:3]]
     counts.append(len(lists.read(CASES / "r4_pairs.txt", bl.balloon(4))))
     assert counts == [36, 92, 27, 300]
+
+
+@pytest.mark.parametrize("order", [(6.1e-15, 5.2e-15), (5.2e-15, 6.1e-15)])
+def test_qcrit_least_over_corners_in_both_orders(monkeypatch, tmp_path, capsys, order):
+    by_corner = dict(zip(("tt", "ss"), order))
+
+    def found(subject, corner, work, jobs):
+        return [Critical(net, d, by_corner[corner.name] * (1 + k / 10), by_corner[corner.name], 5)
+                for k, (net, d) in enumerate((n, d) for n in subject.nodes for d in (0, 1))]
+    monkeypatch.setattr(engine, "criticals", found)
+    assert _upset(monkeypatch, tmp_path, CELL, "--corner", "tt", "ss", "--qcrit") == 0
+    assert "qcrit_least_fc = 5.2\n" in capsys.readouterr().out
