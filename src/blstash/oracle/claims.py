@@ -6,7 +6,12 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 from ..balloon import Balloon
+from ..errors import BlstashError
 from . import proof, search
+
+# design choice: the most nodes whose every subset is decided for the minimal failing sets,
+# 2^n - 1 searches a state; recover 2 has 8 nodes, recover 3 has 16
+MINIMAL_NODES = 8
 
 
 @dataclass
@@ -39,6 +44,7 @@ class Report:
     lists: list                # (nodes, d, explicit recovered, z3 recovered)
     undecided: list            # what z3 or the search could not decide
     claims: list
+    every_minimal: list | None = None   # (nodes, d) of any size; None past MINIMAL_NODES
 
     @property
     def passed(self) -> bool:
@@ -100,6 +106,29 @@ def explicit(balloon: Balloon, size: int, d: int, jobs: int = 1) -> Sizes:
     return out
 
 
+def minimal_failing(balloon: Balloon) -> list[tuple[tuple[int, ...], int]]:
+    """Every failing set that holds no smaller failing set in the same stored state, as
+    (nodes, d), by size, then nodes, then d. Every non-empty subset is searched."""
+    nodes = balloon.nodes
+    if len(nodes) > MINIMAL_NODES:
+        raise BlstashError(f"balloon recover {balloon.recover}: {len(nodes)} nodes; the minimal "
+                           f"failing sets of any size are decided for at most {MINIMAL_NODES} "
+                           "nodes (MINIMAL_NODES)")
+    net = search.Network(balloon)
+    found = []
+    for d in (0, 1):
+        # by size, so a failing set that holds a failing set holds a minimal one found before
+        minimal = []
+        for size in range(1, len(nodes) + 1):
+            for subset in itertools.combinations(nodes, size):
+                mask = sum(net.bit[k] for k in subset)
+                fails = not search.upset(net, subset, d).recovered
+                if fails and not any(m & mask == m for m in minimal):
+                    minimal.append(mask)
+                    found.append((subset, d))
+    return sorted(found, key=lambda row: (len(row[0]), row[0], row[1]))
+
+
 def run(balloon: Balloon, lists=(), jobs: int = 1) -> Report:
     n = balloon.recover
     net = search.Network(balloon)
@@ -113,6 +142,13 @@ def run(balloon: Balloon, lists=(), jobs: int = 1) -> Report:
         for d in (0, 1):
             ex[size, d] = explicit(balloon, size, d, jobs)
             undecided += [why for _, why in ex[size, d].undecided]
+
+    every = None
+    if len(balloon.nodes) <= MINIMAL_NODES:
+        try:
+            every = minimal_failing(balloon)
+        except search.SearchLimit as e:
+            undecided.append(str(e))
 
     loops, lists_out = [], []
     for loop in balloon.loops:
@@ -151,7 +187,7 @@ def run(balloon: Balloon, lists=(), jobs: int = 1) -> Report:
         needed[k] = not all(search.write(net, d, others, gated).complete for d in (0, 1))
 
     report = Report(balloon, ex, z3, steps, p.rlimit, p.queries, loops, writes, needed,
-                    lists_out, undecided, [])
+                    lists_out, undecided, [], every)
     report.claims = _claims(report)
     return report
 

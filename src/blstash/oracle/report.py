@@ -1,7 +1,7 @@
 """The oracle's report, as text for the terminal and as JSON for placement."""
 from __future__ import annotations
 
-from . import search
+from . import claims, search
 from .claims import Report
 
 
@@ -44,6 +44,7 @@ def text(r: Report, title: str) -> str:
             out.append(f"  {_names(s)}")
     else:
         out.append(f"minimal failing sets: not listed, since upsets of {b.recover} nodes or fewer fail")
+    out += _every_minimal(r)
     for u in r.undecided:
         out.append(f"undecided: {u}")
 
@@ -52,6 +53,22 @@ def text(r: Report, title: str) -> str:
         out.append(f"{'PASS' if c.passed else 'FAIL'} {c.name}: {c.detail}")
     out.append(f"{title}: {'every claim holds' if r.passed else 'a claim fails'}")
     return "\n".join(out)
+
+
+def _every_minimal(r: Report) -> list[str]:
+    b = r.balloon
+    if len(b.nodes) > claims.MINIMAL_NODES:
+        return [f"minimal failing sets of any size: not decided, {len(b.nodes)} nodes is past "
+                f"the limit of {claims.MINIMAL_NODES}"]
+    if r.every_minimal is None:
+        return ["minimal failing sets of any size: undecided"]
+    out = [f"minimal failing sets of any size, every one of the {2 ** len(b.nodes) - 1} "
+           "non-empty sets searched in each state:", "  size   D=0   D=1"]
+    for size in sorted({len(s) for s, _ in r.every_minimal}):
+        counts = [sum(1 for s, dd in r.every_minimal if len(s) == size and dd == d) for d in (0, 1)]
+        out.append(f"  {size:4d}  {counts[0]:4d}  {counts[1]:4d}")
+    out += [f"  {_names(s)} at D={d}" for s, d in r.every_minimal if len(s) > b.recover + 1]
+    return out
 
 
 def _verdict(value, fails: bool = False) -> str:
@@ -81,6 +98,8 @@ def to_json(r: Report, cell: str | None) -> dict:
         "z3": {"steps": r.steps, "queries": r.queries, "rlimit_most": r.rlimit},
         "state_limit": search.STATE_LIMIT,
         "minimal_failing_sets": [[f"N{k}" for k in s] for s in r.minimal()],
+        "minimal_failing_sets_any_size": None if r.every_minimal is None else
+            [{"nodes": [f"N{k}" for k in s], "d": d} for s, d in r.every_minimal],
         "loops": [{"nodes": [f"N{k}" for k in loop], "d": d, "fails": e, "z3_fails": z}
                   for loop, d, e, z in r.loops],
         "writes": [{"d": w.d, "complete": w.complete, "states": w.states, "fight_states": w.fights}

@@ -89,8 +89,9 @@ both stored states.
 Every claim holds for the three balloons, and the two methods agree on every set and
 state. The failing sets of N + 1 nodes are all minimal, because no smaller set fails. They
 and the loops are the sets that placement must spread, and they are written to the JSON
-file. Failing sets larger than N + 1 nodes can be minimal as well. They are not listed
-(pending row `case:oracle_larger_minimal_sets`).
+file. Failing sets larger than N + 1 nodes can be minimal as well. For recover 2 every one
+is listed, as described under "Minimal failing sets of recover 2". For recover 3 and 4
+they are not (pending row `case:oracle_larger_minimal_sets`).
 
 | recover | deepest forced-phase state | most states in one search | z3 steps | z3 queries | most rlimit units in one query |
 |---|---|---|---|---|---|
@@ -101,6 +102,27 @@ file. Failing sets larger than N + 1 nodes can be minimal as well. They are not 
 For recover 4, `blstash oracle --recover 4 -j 1` (both methods, every set of 1 to 5
 nodes in both states, the paper's lists) took a median of 144 s of wall time on one core
 of this machine (farm-bench, two runs, 135 and 153 s).
+
+### Minimal failing sets of recover 2
+
+The 8-CE balloon is small enough for every one of its 255 non-empty node sets to be searched
+in each stored state. `claims.minimal_failing` does so with the explicit search and keeps
+each failing set that holds no smaller failing set in the same state. It refuses a balloon
+of more than eight nodes (`MINIMAL_NODES`), so the 16 and 24 nodes of recover 3 and 4 are not
+enumerated, and a search past its state limit fails the run. The sets are written to the
+JSON file under `minimal_failing_sets_any_size`, each with its stored state (`d`), and the
+key is `null` for recover 3 and 4. The counts below are from `blstash oracle --recover 2`.
+
+| nodes | minimal failing sets at D = 0 | at D = 1 |
+|---|---|---|
+| 3 | 24 | 24 |
+| 4 | 4 | 4 |
+
+The sets of three nodes are the failing sets of N + 1 nodes above. The four sets of four
+nodes are N1 N2 N5 N6, N1 N4 N5 N8, N2 N3 N6 N7 and N3 N4 N7 N8, each two neighbours and the
+two nodes four places on. The whole loop holds failing sets of three nodes and is therefore
+not minimal, although `minimal_failing_sets`, the key of the sets of N + 1 nodes and the
+loops, still lists it. Both states give the same sets.
 
 ## Wirings of 8 and 16 CEs
 
