@@ -21,9 +21,9 @@ USED = (
     "Act.a", "Act.b", "Act.c", "Act.d",    # Activ width, space, source/drain extension past a gate, area
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",    # GatPoly width, space, end cap over Activ, space to Activ
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",  # Cont size, space, Activ/GatPoly enclosure, spacings
-    "M1.a", "M1.b", "M1.c1", "M1.e",       # Metal1 width, space, end cap over Cont, space beside a wide line
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e",  # Metal1 width, space, end cap over Cont, area, space beside a wide line
     "V1.a", "V1.b", "V1.c1",               # Via1 size, space, Metal1 end-cap enclosure
-    "M2.a", "M2.b", "M2.c1",               # Metal2 width, space, end-cap enclosure of Via1
+    "M2.a", "M2.b", "M2.c1", "M2.d",       # Metal2 width, space, end-cap enclosure of Via1, area
     "NW.a", "NW.b1", "NW.c", "NW.d", "NW.e", "NW.f",  # NWell width, space to other nets, enclosures and spacings
     "pSD.c", "pSD.c1", "pSD.d",            # pSD enclosure of P+Activ in NWell and PWell, space to N+Activ
     "pSD.i", "pSD.j",                      # pSD enclosure of a PFET gate, space to an NFET gate
@@ -61,6 +61,7 @@ def table() -> dict[str, float]:
     return parse_table(json_file())
 
 
+@functools.lru_cache(maxsize=None)
 def table_key(name: str) -> str:
     """The table's key for a rule name: 'Act.a' -> 'Act_a'; the deck checks Metal2 to
     Metal5 with the shared keys Mn_*, so 'M2.b' -> 'Mn_b'."""

@@ -302,6 +302,11 @@ def _m1_c1(c: Canvas, d: float) -> None:        # Metal1 end cap of Cont: a subs
     c.box("Metal1", x - side, y + s + d, x + s + side, y - STRIP)
 
 
+def _m1_d(c: Canvas, d: float) -> None:         # Metal1 area: a Metal1 island d wide
+    _, h = area_sides("M1.d", "M1.a")
+    c.box("Metal1", 0, 0, d, h)
+
+
 def _m1_e(c: Canvas, d: float) -> None:         # Metal1 space beside a line wider than M1.e_w over
     wide = rules.snap_up(_r("M1.e_w") + SLACK)  # a run longer than M1.e_cr (STRIP)
     c.box("Metal1", 0, 0, wide, STRIP)
@@ -346,6 +351,11 @@ def _m2_c1(c: Canvas, d: float) -> None:        # Metal2 end cap of Via1: a via 
 
 def _m2_a(c: Canvas, d: float) -> None:         # Metal2 width
     c.box("Metal2", 0, 0, d, STRIP)
+
+
+def _m2_d(c: Canvas, d: float) -> None:         # Metal2 area: a Metal2 island d wide
+    _, h = area_sides("M2.d", "M2.a")
+    c.box("Metal2", 0, 0, d, h)
 
 
 def _m2_b(c: Canvas, d: float) -> None:         # Metal2 space (lines below the M2.e width)
@@ -433,15 +443,15 @@ def _pSD_d(c: Canvas, d: float) -> None:        # pSD space to N+ Activ in PWell
 
 # Area rules: the probed dimension is a rectangle's width (area_sides), the past probe a
 # grid step narrower; the rule named beside each sets the least side.
-AREA = {"Act.d": "Act.a"}
+AREA = {"Act.d": "Act.a", "M1.d": "M1.a", "M2.d": "M2.a"}
 
 DRAW: dict[str, Callable[[Canvas, float], None]] = {
     "Act.a": _act_a, "Act.b": _act_b, "Act.c": _act_c, "Act.d": _act_d,
     "Gat.a": _gat_a, "Gat.b": _gat_b, "Gat.c": _gat_c, "Gat.d": _gat_d,
     "Cnt.a": _cnt_a, "Cnt.b": _cnt_b, "Cnt.c": _cnt_c, "Cnt.d": _cnt_d, "Cnt.e": _cnt_e, "Cnt.f": _cnt_f,
-    "M1.a": _m1_a, "M1.b": _m1_b, "M1.c1": _m1_c1, "M1.e": _m1_e,
+    "M1.a": _m1_a, "M1.b": _m1_b, "M1.c1": _m1_c1, "M1.d": _m1_d, "M1.e": _m1_e,
     "V1.a": _v1_a, "V1.b": _v1_b, "V1.c1": _v1_c1,
-    "M2.a": _m2_a, "M2.b": _m2_b, "M2.c1": _m2_c1,
+    "M2.a": _m2_a, "M2.b": _m2_b, "M2.c1": _m2_c1, "M2.d": _m2_d,
     "NW.a": _nw_a, "NW.b1": _nw_b1, "NW.c": _nw_c, "NW.d": _nw_d, "NW.e": _nw_e, "NW.f": _nw_f,
     "pSD.c": _pSD_c, "pSD.c1": _pSD_c1, "pSD.d": _pSD_d, "pSD.i": _pSD_i, "pSD.j": _pSD_j,
 }
