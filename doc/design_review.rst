@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the plan's reviews ("Design review of the plan", first, second and third round),
+Every finding of the plan's reviews ("Design review of the plan", first to fourth round),
 the five cases of the second reading of the plan, and the findings on the built cells
 and engines, each with the case that fails, its severity, the fix or the reason for none, and the
 test or run that covers it. A part that is not built yet is covered by its row in
@@ -185,6 +185,8 @@ Findings of the plan's reviews
        inverter). ``make upset`` in CI strikes ``tests/cases/r2_control_lists.txt`` (27
        lists, 54 runs) on the 8-CE schematic at tt. The locked rows on the drawn latch:
        ``blstash:spec:rlat_r2_control_unrecovered``, ``blstash:spec:rlat_r2_control_runs``.
+       The drawn latch gives each TG its own GATEB inverter, and R(S) counts that
+       inverter's drains as the node's (``blstash spacing``, ``tests/test_spacing.py``).
    * - R19
      - A Q glitch of exactly zero is not reachable
      - 8-CE, tt, stored 1, N2 N4 (closure N2 N4 N5, Q's node left out): Q moves a few mV
@@ -210,8 +212,36 @@ Findings of the plan's reviews
      - medium
      - The float figure comes from a .dc sweep of D with the state set by .ic, and the
        sizing keeps its excess at ss under the row's 5 nA.
-     - The float column of "Balloon sizing"; the bench on the drawn latch:
-       ``blstash:spec:rlat_r2_float_current``.
+     - The float column of "Balloon sizing"; the signoff run's spec row
+       rlat_r2_float_current on the extracted bl_rlat_r2_x1 (0.082 nA at tt, 0.622 nA at
+       ss, both states held); ``tests/test_rlat_float_bench.py`` (a separate .op point
+       against the sweep, a state just inside and just past 10%, a forced flip fails).
+   * - R22
+     - The flop's control strikes overrun CI
+     - SAVEB nets struck as the latches' GATEB nets are: 2,250 runs a corner, which with
+       the runs CI makes already would bring it near an hour before the flop is
+       characterised.
+     - high
+     - CI strikes each control net alone on the whole ladder and its pairs with every
+       balloon node at 200 fC only; the whole paired ladder runs by make target.
+     - Not built: ``brief:cell:bl_rdff_r4_x1``, ``blstash:spec:rdff_r4_control_unrecovered``,
+       ``blstash:spec:rdff_r4_control_runs``.
+   * - R23
+     - One strike on N9 during RESTORE restores the wrong value
+     - Balloon at V, slave at !V, RESTORE 1 ns: 50 fC on N9 landing 200 to 500 ps (tt) or
+       200 to 800 ps (ss) before RESTORE falls leaves Q at !V through a plain buffer.
+     - medium
+     - N9 is read through a C-element of N9 and a second node that stores D; the window in
+       which one strike corrupts a restore is a figure for N9, the read node and BQ.
+     - Not built: ``blstash:spec:rdff_r4_restore_n9_window``, ``brief:fault:save_restore_swap``.
+   * - R24
+     - The plan's Liberty list fits the latch, not the flop
+     - The flop's setup is its master's, while the balloon's write needs a SAVE pulse of
+       766 ps; no arc names RESTORE to Q.
+     - medium
+     - The flop's Liberty names CLK to Q, D setup and hold to CLK, the least SAVE and
+       RESTORE pulses, RESTORE to Q and RESTORE falling to CLK rising.
+     - Not built: ``brief:cell:bl_rdff_r4_x1``.
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -248,9 +278,11 @@ Cases of the second reading of the plan
      - The five write TGs sit together, so one short track through them strikes a
        five-node failing set.
      - medium
-     - R(S) is measured over every diffusion on each node of S, TGs included; placement
-       places the TGs too.
-     - Not built: ``case:radius_with_tg_diffusions``.
+     - R(S) is measured over every diffusion on each node of S, TGs and their GATEB
+       inverters included; placement places the TGs too.
+     - ``blstash spacing bl_rlat_r2_x1`` on the built GDS; ``tests/test_spacing.py`` (a
+       hand-worked cell in which the node is touched through its GATEB diffusion);
+       ``tests/test_place.py`` (the x-window placement ranks by, with the TG slots).
    * - C4
      - Nothing runs bl_rdffr_r4_x1 with SAVE or RESTORE during reset
      - A missing or inverted block of RESTORE under RESET_B would ship.
@@ -264,8 +296,8 @@ Cases of the second reading of the plan
        a wrong D.
      - high
      - GATE is an always-on net held low through sleep; the block's odb check covers it.
-     - Not built: ``case:rlat_gate_always_on`` (the check's table of always-on pins gains
-       GATE with the cell).
+     - ``case:rlat_gate_always_on``: bl_rlat_r2_x1 is drawn but not yet in the block (the
+       check's table of always-on pins gains GATE when it joins).
 
 Findings on the first built cell
 --------------------------------
@@ -427,6 +459,79 @@ Findings on the header switch
      - Not fixed yet: the limits must come from the kit, and the block's own VDDV grid
        sets the steady current of each switch.
      - ``case:hdrsw_current_density`` in ``signoff/pending``.
+
+Findings on the drawn latch
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - Five Metal2 tracks a half do not hold the latch's nets in most orders
+     - With the two halves alternating in node order, the upper half needs eight tracks
+       where five fit between the VSS rail and the VDDR strap.
+     - medium
+     - No slot stands over another, every gate reaches the other half's tracks, and
+       placement keeps only orders that fit five tracks a half. The cell is 6.4 times
+       sg13g2_dlhq_1.
+     - ``tests/test_place.py`` (a track shared at exactly M2.b, not 5 nm nearer; no order
+       found fails); ``tests/test_rlat_layout.py`` (the plan's tracks fit);
+       ``brief:compare:area:bl_rlat_r2_x1``.
+   * - L2
+     - A lane's pad alone is under Metal1's least area
+     - A contact and Via1 under a 0.29 um square pad is 0.084 um2, under M1.d (0.09 um2);
+       a track with one pad is under M2.d.
+     - medium
+     - Lane pads are 0.29 x 0.32 um and every track is at least M2.d / M2.a long. M1.d and
+       M2.d join the rules the kit's deck confirms on the probe sheet.
+     - ``make rules-probe`` (37 of 37 rules confirmed); ``tests/test_place.py`` (both
+       areas, and a pad 10 nm shorter under M1.d); drc in the signoff run.
+   * - L3
+     - Pads of one net in two slots broke M1.b, M2.b and V1.b
+     - The first draw put N1's column pad 0.405 um from a lane pad of N1 on the same
+       track: two M1.b, four M2.b and two V1.b markers.
+     - medium
+     - Any two pads of neighbouring slots keep 0.50 um (a pad and M2.b, more than V1.a
+       and V1.b), whatever their nets.
+     - ``tests/test_place.py`` (gaps on both halves); drc in the signoff run.
+   * - L4
+     - PMOS rows of slots apart left pSD gaps under pSD.b
+     - Two lower PMOS rows 0.51 um apart with an upper slot between left 0.15 um of
+       pSD space.
+     - medium
+     - One pSD covers every PMOS row of a half.
+     - drc in the signoff run.
+   * - L5
+     - One island tie left PMOS over 20 um from it
+     - With an ntap at the island's left end only, the deck's LU.a marked P+ Activ at
+       x = 22.98 um, more than 20 um from the tie.
+     - medium
+     - An ntap at each end of the island, the second past every lane.
+     - drc in the signoff run; the fault ``balloon_nwell_tie`` (both ties out: lvs finds
+       the 27 PMOS bodies on an unmatched well net).
+   * - L6
+     - The oracle listed the loop among the minimal failing sets
+     - For recover 2 the loop holds failing sets of three nodes, so it is not minimal.
+     - low
+     - The report lists the loop beside the minimal sets, and recover 2 exports every
+       minimal failing set of any size, which placement reads.
+     - ``tests/test_oracle_minimal.py`` (every set fails and no proper subset does,
+       against a second enumeration).
+   * - L7
+     - A combinational Verilog model would make the latch a wire
+     - ``assign Q = D`` follows D while GATE = 0.
+     - medium
+     - The netlist description names the latch's output, enable and data, and the
+       Verilog model holds Q while GATE = 0.
+     - ``tests/test_rlat_layout.py`` (iverilog: Q holds 1 after GATE falls and D
+       drops); logic in the signoff run.
 
 Findings on the routed block
 ----------------------------

@@ -70,6 +70,11 @@ class Canvas:
         self.pins.append((net, layer, box))
         return box
 
+    def label(self, net: str, layer: str, x: int, y: int):
+        """A net's text label on the layer's text purpose, with no pin shape."""
+        import klayout.db as kdb
+        self.top.shapes(self._layer(layer, "text")).insert(kdb.Text(net, kdb.Trans(x, y)))
+
     def outline(self, width: int, height: int):
         self.rect("prBoundary", 0, 0, width, height, purpose="boundary")
 

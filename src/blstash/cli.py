@@ -7,9 +7,7 @@ from pathlib import Path
 
 from .errors import BlstashError
 
-NOT_BUILT = {
-    "spacing": "placement and spacing",
-}
+NOT_BUILT: dict[str, str] = {}
 
 
 def _block_check(args) -> int:
@@ -55,6 +53,31 @@ def _block_check(args) -> int:
             raise BlstashError(f"{report}: cannot write the report: {error.strerror}") from None
         print(f"wrote {report}")
     return 1 if failed else 0
+
+
+def _spacing(args) -> int:
+    from . import balloon, library, spacing
+    from .cells import rlat
+    from .oracle import claims
+
+    if args.cell not in library.CELLS or args.cell not in balloon.CELLS:
+        drawn = sorted(set(library.CELLS) & set(balloon.CELLS))
+        raise BlstashError(f"spacing: {args.cell!r} is no drawn balloon cell; drawn: {', '.join(drawn)}")
+    recover = balloon.recover_of(args.cell)
+    gds = Path(args.gds) if args.gds else Path(args.out) / "gds" / f"{args.cell}.gds"
+    plan = rlat.plan(recover)
+    lines = [f"{args.cell}: R(S) of every minimal failing set, measured on {gds}",
+             "placement (slot, half, x um):"]
+    lines += [f"  {p.slot.name:5s} {'lower' if p.half == 0 else 'upper'}  {p.x / 1000:7.3f}" for p in plan.placed]
+    sets = claims.minimal_failing(balloon.balloon(recover))
+    results, lowest = spacing.measure(gds, args.cell, sets, recover)
+    lines += spacing.report(results, lowest)
+    print("\n".join(lines))
+    path = Path(args.out) / "spacing" / f"{args.cell}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+    return 0
 
 
 def _build(args) -> int:
@@ -114,6 +137,13 @@ def _char(args) -> int:
         return 1 if failed else 0
 
     names = sorted(library.CELLS) if args.all else args.cells
+    latches = [n for n in names if n in library.CELLS and library.CELLS[n].netlist().latch]
+    for n in latches:
+        # the characteriser measures combinational arcs only
+        print(f"{n}: a latch, not characterised (signoff/pending: blstash:liberty:{n})")
+    if latches and not args.all:
+        raise BlstashError(f"char: {', '.join(latches)}: latches are not characterised yet")
+    names = [n for n in names if n not in latches]
     pairs = [ch.own_subject(n, extracted) for n in names]
     figures, seconds = ch.characterise([s for s, _ in pairs], corners, grid, runs, jobs, th)
     extras = {s.name: e for s, e in pairs}
@@ -321,6 +351,10 @@ def main(argv: list[str] | None = None) -> int:
     u.add_argument("--out", default="build/", help="out/upset/CELL/LISTS/CORNER.csv, LISTS the list file's name "
                                                    "or qcrit")
     u.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (default: the cores this process may use)")
+    sp = sub.add_parser("spacing", help="critical radius R(S) of every minimal failing set, measured on the GDS")
+    sp.add_argument("cell", help="a drawn balloon cell (bl_rlat_r2_x1)")
+    sp.add_argument("--gds", help="this GDS in place of OUT/gds/CELL.gds")
+    sp.add_argument("--out", default="build/", help="out/spacing/CELL.txt")
     for cmd, what in NOT_BUILT.items():
         s = sub.add_parser(cmd, help=f"not built yet: {what}")
         s.add_argument("rest", nargs=argparse.REMAINDER)
@@ -338,6 +372,8 @@ def main(argv: list[str] | None = None) -> int:
             return _block_check(args)
         if args.cmd == "upset":
             return _upset(args)
+        if args.cmd == "spacing":
+            return _spacing(args)
         raise BlstashError(f"{args.cmd}: not built yet ({NOT_BUILT[args.cmd]}; signoff/pending)")
     except BlstashError as e:
         print(f"blstash: error: {e}", file=sys.stderr)

@@ -4,11 +4,11 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import template, views
-from .cells import hdrsw, iso
+from .cells import hdrsw, iso, rlat
 from .errors import BlstashError
 
-# name -> cell family module (each has NAME, netlist(), layout())
-CELLS = {iso.NAME: iso, hdrsw.NAME: hdrsw}
+# name -> cell family module (each has NAME, netlist(), layout(), and SITES or sites())
+CELLS = {iso.NAME: iso, hdrsw.NAME: hdrsw, rlat.R2.NAME: rlat.R2}
 
 
 def unknown(name: str) -> BlstashError:
@@ -18,7 +18,9 @@ def unknown(name: str) -> BlstashError:
 def area_um2(name: str) -> float:
     if name not in CELLS:
         raise unknown(name)
-    return CELLS[name].SITES * template.site_w() * template.cell_h() / 1e6
+    mod = CELLS[name]
+    sites = mod.sites() if hasattr(mod, "sites") else mod.SITES
+    return sites * template.site_w() * template.cell_h() / 1e6
 
 
 def build_cell(name: str, out: Path) -> dict[str, Path]:

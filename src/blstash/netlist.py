@@ -26,3 +26,4 @@ class Netlist:
     devices: tuple[Mos, ...]
     function: dict[str, str]     # output -> Liberty/Verilog style expression
     power: str                   # the supply that powers the cell's logic
+    latch: tuple[str, str, str] | None = None   # (output, enable, data) of a D latch

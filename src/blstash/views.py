@@ -139,6 +139,11 @@ def verilog(nl: Netlist, specify: list[str] | None = None, lib: str | None = Non
     lines += ["`ifdef USE_POWER_PINS", f"  inout {', '.join(nl.supplies)};", "`endif"]
     for out, expr in nl.function.items():
         lines.append(f"  assign {out} = {_verilog_expr(expr)};")
+    if nl.latch:
+        q, enable, data = nl.latch
+        lines += [f"  reg {q.lower()}_state;", f"  always @(*)",
+                  f"    if ({enable}) {q.lower()}_state = {data};",
+                  f"  assign {q} = {q.lower()}_state;"]
     if specify:
         lines += ["  specify", *specify, "  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]

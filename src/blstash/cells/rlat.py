@@ -1,8 +1,13 @@
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass
 
 from .. import balloon as bl
+from .. import place, rules, template
+from ..canvas import Canvas, Frame, ceil_grid, nm
+from ..errors import BlstashError
+from ..leaves import stack
 from ..netlist import Mos, Netlist
 
 PORTS = ("D", "GATE", "Q", "VDDR", "VDDV", "VSS")
@@ -84,7 +89,7 @@ def netlist(recover: int, sizes: Sizes = SIZES) -> Netlist:
     return Netlist(
         cell=name(recover), ports=PORTS, inputs=("D", "GATE"), outputs=("Q",),
         supplies=("VDDR", "VDDV", "VSS"), devices=tuple(devices),
-        function={"Q": "D"}, power="VDDR",
+        function={}, power="VDDR", latch=("Q", "GATE", "D"),
     )
 
 
@@ -94,3 +99,262 @@ def _stack(kind: str, out: str, rail: str, gates: list[str], w: int, ce: str) ->
     nets = [rail] + [f"{out}_{side}{i}" for i in range(1, len(gates))] + [out]
     return [Mos(f"M{side}_{ce}_{i}", kind, nets[i + 1], g, nets[i], rail, w)
             for i, g in enumerate(gates)]
+
+
+# the recover values drawn so far
+DRAWN = (2,)
+PIN_LEN = 1200       # design choice: as the iso cell's pins
+
+
+def slots(recover: int, sizes: Sizes = SIZES) -> list[tuple[stack.Slot, int]]:
+    """Every slot with its half: the nodes that follow D, their TGs and Q's output stage in
+    the lower half; the other nodes, the GATEB inverters and Q's first stage in the upper."""
+    b = bl.balloon(recover)
+    half = {k: place.LOWER if b.follows_d[k] else place.UPPER for k in b.nodes}
+    out = []
+    for k in b.nodes:
+        a, c = (f"N{j}" for j in b.inputs[k])
+        if k in b.written:
+            if k not in b.gated:
+                raise BlstashError(f"{name(recover)}: CE{k} has a TG but is not gated, which no "
+                                   "leaf draws yet")
+            if half[k] != place.LOWER:
+                raise BlstashError(f"{name(recover)}: N{k} has a TG but does not follow D")
+            slot = stack.gated_ce_tg(f"CE{k}", f"N{k}", a, c, "GATE", gateb(k), "D",
+                                     sizes.ce_n, sizes.ce_p, sizes.tg_n, sizes.tg_p)
+        else:
+            slot = stack.ce(f"CE{k}", f"N{k}", a, c, sizes.ce_n, sizes.ce_p)
+        out.append((slot, half[k]))
+    for k in b.written:
+        out.append((stack.inverter(f"INV{k}", gateb(k), "GATE", sizes.inv_n, sizes.inv_p), place.UPPER))
+    out.append((stack.inverter("BUF1", "QB", f"N{b.q}", sizes.buf1_n, sizes.buf1_p), 1 - half[b.q]))
+    out.append((stack.inverter2("BUF2", "Q", "QB", sizes.buf2_n, sizes.buf2_p), half[b.q]))
+    return out
+
+
+def node_nets(recover: int) -> dict[int, tuple[str, ...]]:
+    """The nets whose diffusions count as each node: its own, and the GATEB net of its TG,
+    which writes it when struck."""
+    b = bl.balloon(recover)
+    return {k: (f"N{k}",) + ((gateb(k),) if k in b.written else ()) for k in b.nodes}
+
+
+def failing_sets(recover: int) -> list[tuple[int, ...]]:
+    """The oracle's minimal failing sets of any size, both stored states together."""
+    from ..oracle import claims
+    return sorted({nodes for nodes, _ in claims.minimal_failing(bl.balloon(recover))})
+
+
+@dataclass
+class Plan:
+    recover: int
+    placed: list
+    sites: int
+    width: int
+    tracks: dict            # half -> {net: track index}
+    pads: dict              # half -> {net: [pad x]}
+    pins: dict              # "D", "Q", "GATE" -> x
+    ties: tuple             # (x0, x1) of the island's two ties
+    score: tuple
+
+
+def _heights() -> dict[str, int]:
+    yn = template.nmos_edge()
+    n_max = max(SIZES.ce_n, SIZES.tg_n, SIZES.inv_n, SIZES.buf1_n, SIZES.buf2_n // 2)
+    yp = yn + n_max + nm("NW.d") + nm("NW.c")
+    return {"n": yn, "p": yp}
+
+
+@functools.lru_cache(maxsize=None)
+def plan(recover: int = 2) -> Plan:
+    if recover not in DRAWN:
+        raise BlstashError(f"{name(recover)} is not drawn yet")
+    K = template.keepout()
+    order = slots(recover)
+
+    # the island's tie sits under the lower strap at its left end; the first slot starts
+    # with its PMOS NW.c inside the island and its lanes clear of the tie
+    tap_w = max(template.tap_h(), ceil_grid(rules.rule("Act.d") * 1e6 / template.tap_h()))   # Act.d: um2
+    ntap = (K + nm("NW.e"), K + nm("NW.e") + tap_w)
+
+    def start(first: stack.Slot) -> int:
+        p0 = min(r.x0 for r in first.rows if r.kind == "p")
+        l0 = min(x for x, _, _ in first.lanes())
+        x = max(K + nm("NW.c") - p0, ntap[1] + place.lane_to_activ() - l0)
+        return ceil_grid(x)
+
+    # the D pin left of every slot, clear of the VDDR stripe; each pin is a Metal1 bar
+    # PIN_LEN long with its Via1 at the end that meets its track
+    x_d = ceil_grid(template.stripe_x() + template.STRIPE_W // 2 + nm("M2.b") + PIN_LEN
+                    - place.via_pad() // 2)
+
+    def right(placed):
+        """The second tie right of every lane (LU.a leaves no P+ Activ past 20 um from a
+        tie), then GATE's bridge and the Q pin."""
+        r0 = ceil_grid(max(x for p in placed for x, _, _ in p.lanes()) + place.lane_to_activ())
+        x_g = ceil_grid(max([x + place.pad_to_pad() for p in placed[-2:] for x, _, _ in p.lanes()]
+                            + [x + place.col_to_pad() for p in placed[-2:] for x, _, _ in p.columns()]
+                            + [a1 + place.lane_to_activ() for p in placed[-2:] for _, _, a1 in p.activ()]
+                            + [r0 + tap_w + place.lane_to_activ()]))
+        return (r0, r0 + tap_w), x_g, x_g + place.pad_to_pad()
+
+    def extra(placed):
+        _, x_g, x_q = right(placed)
+        return {place.LOWER: {"D": [x_d], "Q": [x_q], "GATE": [x_g]}, place.UPPER: {"GATE": [x_g]}}
+
+    # the search's positions need a start that fits every first slot
+    x0 = max(start(s) for s, _ in order)
+    n_tracks = len(place.tracks())
+    best, score = place.search(order, failing_sets(recover), node_nets(recover), x0, extra, n_tracks)
+    placed = place.positions(best, x0)
+    ext = extra(placed)
+    tie_r, x_g, x_q = right(placed)
+    p_right = max(p.x + r.x1 for p in placed for r in p.slot.rows if r.kind == "p")
+    need = max(p_right + nm("NW.c") + K, tie_r[1] + nm("NW.e") + K,
+               x_q - place.via_pad() // 2 + PIN_LEN + nm("M1.b"))
+    sites = -(-need // template.site_w())
+    pads = place.nets_by_half(placed, ext)
+    tracks = {h: place.assign(pads[h], n_tracks) for h in (place.LOWER, place.UPPER)}
+    return Plan(recover, placed, sites, sites * template.site_w(), tracks, pads,
+                {"D": x_d, "Q": x_q, "GATE": x_g}, (ntap, tie_r), score)
+
+
+def layout(recover: int = 2) -> Canvas:
+    pl = plan(recover)
+    cv = Canvas(name(recover))
+    w = template.frame(cv, pl.sites)
+    H, ROW = template.cell_h(), template.row_h()
+    K = template.keepout()
+    ys = _heights()
+    ty = place.tracks()
+    half_rail, gap, pad = template.RAIL_W // 2, template.strap_gap(), place.via_pad()
+    strap = (ROW - half_rail - gap - pad, ROW - half_rail - gap)
+    frames = {place.LOWER: Frame(cv), place.UPPER: Frame(cv, height=H)}
+    a = nm("Cnt.a")
+    lane_h = place.lane_pad_h()
+
+    def via(f, x, y):
+        f.rect("Metal1", x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+        f.rect("Via1", x - nm("V1.a") // 2, y - nm("V1.a") // 2, x + nm("V1.a") // 2, y + nm("V1.a") // 2)
+        f.rect("Metal2", x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+
+    def lane_pad(f, x, y):
+        f.rect("Cont", x - a // 2, y - a // 2, x + a // 2, y + a // 2)
+        d = nm("Cnt.d")
+        f.rect("GatPoly", x - a // 2 - d, y - a // 2 - d, x + a // 2 + d, y + a // 2 + d)
+        f.rect("Metal1", x - pad // 2, y - lane_h // 2, x + pad // 2, y + lane_h // 2)
+        via(f, x, y)
+
+    vddr_x = {place.LOWER: [], place.UPPER: []}
+    psd = {place.LOWER: [], place.UPPER: []}
+    for p in pl.placed:
+        f, other = frames[p.half], frames[1 - p.half]
+        metal = {}
+        bottom = {}
+        for r in p.slot.rows:
+            y0 = ys[r.kind]
+            for key, span in stack.draw_row(f, r, p.x, y0, psd=False).items():
+                lo, hi = metal.get(key, span)
+                metal[key] = (min(lo, span[0]), max(hi, span[1]))
+            for x, _ in r.gates:
+                bottom[x] = min(bottom.get(x, y0), y0)
+            if r.kind == "p":
+                psd[p.half].append((p.x + r.x0, p.x + r.x1))
+        for x, net, _ in p.columns():
+            lo, hi = metal[x - p.x, net]
+            if net == "VSS":
+                lo = 0
+            elif net == "VDDR":
+                hi = strap[1]
+                vddr_x[p.half].append(x)
+            else:
+                y = ty[pl.tracks[p.half][net]]
+                lo, hi = min(lo, y - pad // 2), max(hi, y + pad // 2)
+                via(f, x, y)
+            f.rect("Metal1", x - a // 2, lo, x + a // 2, hi)
+        for x, net, _ in p.lanes():
+            y = ty[pl.tracks[1 - p.half][net]]
+            g = nm("Gat.a") // 2
+            f.rect("GatPoly", x - g, bottom[x - p.x] - nm("Gat.c"), x + g, H - y)
+            lane_pad(other, x, y)
+
+    # one pSD over every PMOS row of a half: rows of slots apart would leave pSD gaps
+    # under pSD.b
+    side, ends = nm("pSD.c"), max(nm("pSD.c"), nm("pSD.i"))
+    p_top = ys["p"] + max(r.w for p in pl.placed for r in p.slot.rows if r.kind == "p")
+    for h, f in frames.items():
+        f.rect("pSD", min(x0 for x0, _ in psd[h]) - side, ys["p"] - ends,
+               max(x1 for _, x1 in psd[h]) + side, p_top + ends)
+
+    # the VDDR straps under the VDDV rail, each with its Via1 to the stripe
+    for h, f in frames.items():
+        if not vddr_x[h]:
+            raise BlstashError(f"{name(recover)}: a half without a VDDR column")
+        x1 = max(vddr_x[h]) + a // 2
+        if h == place.LOWER:
+            x1 = max(x1, pl.ties[1][1])
+        f.rect("Metal1", template.stripe_x() - pad // 2, strap[0], x1, strap[1])
+    template.stripe_via(cv, (strap[0] + strap[1]) // 2)
+    template.stripe_via(cv, H - (strap[0] + strap[1]) // 2)
+
+    # the island and its tie under the lower strap
+    tcy = (strap[0] + strap[1]) // 2
+    th = template.tap_h()
+    for t0, t1 in pl.ties:
+        cv.rect("Activ", t0, tcy - th // 2, t1, tcy + th // 2)
+        tcx = (t0 + t1) // 2
+        cv.rect("Cont", tcx - a // 2, tcy - a // 2, tcx + a // 2, tcy + a // 2)
+    well = ys["p"] - nm("NW.c")
+    p_right = max(p.x + r.x1 for p in pl.placed for r in p.slot.rows if r.kind == "p")
+    p_left = min(p.x + r.x0 for p in pl.placed for r in p.slot.rows if r.kind == "p")
+    if p_left - nm("NW.c") < K or p_right + nm("NW.c") > w - K:
+        raise BlstashError(f"{name(recover)}: a PMOS lies less than NW.c inside the island")
+    cv.rect("NWell", K, well, w - K, H - well)
+
+    # Metal2 tracks, each internal net labelled once on its own
+    labelled = set()
+    for h, f in frames.items():
+        for net, (x0, x1) in place.spans(pl.pads[h]).items():
+            y = ty[pl.tracks[h][net]]
+            f.rect("Metal2", x0, y - nm("M2.a") // 2, x1, y + nm("M2.a") // 2)
+            if net not in PORTS and net not in labelled:
+                cv.label(net, "Metal2", x0 + pad // 2, f.y(y))
+                labelled.add(net)
+
+    # pins: D left of the slots, GATE's bridge and Q in the right keep-out
+    lower, upper = frames[place.LOWER], frames[place.UPPER]
+    def bar(f, net, x, y, left):
+        """The pin: a Metal1 bar as tall as a lane pad, from the pad at x away from the slots."""
+        h = pad // 2
+        x0, x1 = (x + h - PIN_LEN, x + h) if left else (x - h, x - h + PIN_LEN)
+        f.pin(net, "Metal1", x0, y - lane_h // 2, x1, y + lane_h // 2)
+
+    for net in ("D", "Q"):
+        x, y = pl.pins[net], ty[pl.tracks[place.LOWER][net]]
+        via(lower, x, y)
+        bar(lower, net, x, y, net == "D")
+    x = pl.pins["GATE"]
+    y_lo, y_up = ty[pl.tracks[place.LOWER]["GATE"]], ty[pl.tracks[place.UPPER]["GATE"]]
+    lane_pad(lower, x, y_lo)
+    lane_pad(upper, x, y_up)
+    g = nm("Gat.a") // 2
+    cv.rect("GatPoly", x - g, y_lo, x + g, H - y_up)
+    bar(upper, "GATE", x, y_up, False)
+    return cv
+
+
+class R2:
+    """bl_rlat_r2_x1 as the library lists its cells."""
+    NAME = name(2)
+
+    @staticmethod
+    def netlist() -> Netlist:
+        return netlist(2)
+
+    @staticmethod
+    def layout() -> Canvas:
+        return layout(2)
+
+    @classmethod
+    def sites(cls) -> int:
+        return plan(2).sites

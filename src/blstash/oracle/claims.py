@@ -52,7 +52,7 @@ class Report:
 
     def minimal(self) -> list[tuple[int, ...]]:
         """Every failing set of recover + 1 nodes (each minimal, since no smaller one
-        fails), then the loops."""
+        fails), then the loops, which fail but hold smaller failing sets."""
         n = self.balloon.recover + 1
         sets = set()
         for (size, d), s in self.explicit.items():

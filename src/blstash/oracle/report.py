@@ -39,7 +39,8 @@ def text(r: Report, title: str) -> str:
     failing = [s for s in r.minimal() if len(s) == b.recover + 1]
     if any(size == b.recover + 1 for size, _ in r.explicit):
         loops = "the loop" if len(b.loops) == 1 else f"the {len(b.loops)} loops"
-        out.append(f"minimal failing sets: {len(failing)} of {b.recover + 1} nodes, and {loops}")
+        # a loop holds smaller failing sets, so it is listed beside the minimal ones, not as one
+        out.append(f"minimal failing sets of {b.recover + 1} nodes: {len(failing)}; {loops} fails too")
         for s in failing:
             out.append(f"  {_names(s)}")
     else:

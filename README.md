@@ -19,6 +19,7 @@ VDDR on a Metal2 stripe at x = 0.48 um. Always-on PMOS sit in VDDR NWell islands
 |---|---|---|---|
 | bl_iso_and_x1 | Y = A & !ISO (clamps Y to 0 while ISO = 1; A may float meanwhile) | VDDR, VSS (VDDV rail passes) | 50.80 um2 |
 | bl_hdrsw_x2 | header switch VDDR to VDDV, off while SLEEP = 1; SLEEP_ACK follows SLEEP after the switch's gate | VDDR, VDDV (switched), VSS | 79.83 um2 |
+| bl_rlat_r2_x1 | D latch, transparent while GATE = 1, stored in the 8-CE balloon that recovers from any 1- or 2-node upset; D may float while GATE = 0 | VDDR, VSS (VDDV rail passes) | 195.96 um2 |
 
 Liberty for tt and ss is in lib/, from the project's own characteriser (doc/characterisation.md).
 doc/datasheet.md gives each cell's figures; bl_hdrsw_x2 is 92 ohm on and leaks 12.6 nA off
@@ -27,15 +28,16 @@ at ss.
 The balloon's topology for recover 2, 3 and 4 exists, with its oracle: a switch-level
 model decided by explicit search and by z3, which proves that every upset of up to
 `recover` nodes recovers in both stored states and every write completes, and lists the
-failing sets that placement must spread (doc/oracle.md). No balloon is drawn yet, but
-the latches bl_rlat_r2_x1 (8 CEs) and bl_rlat_r4_x1 (24 CEs) have netlist descriptions,
-and the upset engine strikes their schematics in SPICE (doc/upset.md): node lists on a
-ladder of charges, with the oracle's verdict beside SPICE's, and each node's critical
-charge beside sg13g2_dlhq_1's.
+failing sets that placement must spread (doc/oracle.md). bl_rlat_r2_x1 is drawn, with its
+slots placed to spread those sets (doc/spacing.md); it is not characterised yet, so lib/
+has no entry for it. bl_rlat_r4_x1 (24 CEs) has a netlist description, and the upset
+engine strikes the schematics of both in SPICE (doc/upset.md): node lists on a ladder of
+charges, with the oracle's verdict beside SPICE's, and each node's critical charge beside
+sg13g2_dlhq_1's.
 A routed block (`block/`, doc/block.md) puts both cells into a design made by the kit's
 flow: kit logic on VDDV, 20 bl_hdrsw_x2 that pdngen inserts, and bl_iso_and_x1 on every
 output. Everything else of the plan (switches of drive 1 and 4, the drawn retention latches and
-flip-flops, placement by critical radius) is listed in `signoff/pending` with the reason it
+flip-flops, the latch's characterisation) is listed in `signoff/pending` with the reason it
 is open.
 
 ## Set-up
@@ -63,8 +65,12 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
 
     blstash build bl_iso_and_x1 --out build/      # one cell
     blstash build bl_hdrsw_x2 --out build/        # the header switch, drive 2
+    blstash build bl_rlat_r2_x1 --out build/      # the 8-CE retention latch
+    blstash spacing bl_rlat_r2_x1                 # after make cells: R(S) of every minimal
+                                                  # failing set on build/gds, and the placement
     blstash build --all && make drc lvs pex       # every cell, then signoff's drawn checks
-    blstash char --all                            # Liberty at every corner into build/lib/, Verilog specify
+    blstash char --all                            # Liberty at every corner into build/lib/, Verilog
+                                                  # specify; the latch is left out (pending)
     blstash char bl_iso_and_x1 --corner tt        # one cell, one corner, into build/char/lib/
     blstash char --kit sg13g2_and2_1              # a kit cell, compared with the kit's Liberty
     blstash oracle --recover 4                    # the balloon's claims, both methods; exit 1 if one fails
@@ -85,6 +91,7 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
     blstash rules --probe                         # the kit's DRC deck confirms each of them
     python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"
     python -c "import blstash; c = blstash.header_switch(drive=2); c.write_gds('sw.gds')"
+    python -c "import blstash; c = blstash.retention_latch(recover=2, drive=1); c.write_gds('l.gds')"
     .venv/bin/python tools/hdrsw_estimate.py      # after make lib: the switch's on-resistance
                                                   # from one device against its bench
     make block                                    # after make build: the routed block, with
@@ -118,6 +125,7 @@ not a sign-off.
 
     src/blstash/     the generator: tech.py (kit layers), rules.py (kit rule values),
                      rules_probe.py, template.py, leaves/, cells/ (one file per family),
+                     place.py (slot order and tracks), spacing.py (R(S) on the GDS),
                      schematic.py, views.py, library.py, api.py, cli.py, char/ (the
                      characteriser and the Liberty writer), balloon.py (the balloon's
                      topology), oracle/ (its explicit search and z3 proofs), upset/ (the
@@ -127,7 +135,8 @@ not a sign-off.
     tools/           qnu_lists.py, which writes the paper's QNU lists into tests/cases/;
                      upset_lists.py, the engine's node lists; upset_table.py and
                      balloon_sizing.py, which write the upset tables of doc/;
-                     hdrsw_estimate.py, the header switch's on-resistance from one device
+                     hdrsw_estimate.py, the header switch's on-resistance from one device;
+                     rlat_area.py, where the latch's width goes
     lef/ spice/ verilog/ lib/   committed views, one folder a view, written by the
                      generator and the characteriser (`make views`)
     benches/         ngspice benches that signoff runs; benches/compare/ runs the kit's
@@ -137,4 +146,4 @@ not a sign-off.
                      the planted faults that signoff applies to a copy
     doc/             review table, datasheet, characterisation, oracle, the upset engine
                      with its tables (SPICE against the oracle, critical charges), balloon
-                     sizing, the routed block, CI budget
+                     sizing, critical radius and placement, the routed block, CI budget

@@ -175,3 +175,76 @@ switch's SLEEP":
 | bench figures | `signoff sim signoff/blstash.toml hdrsw_x2 --corner CORNER` |
 | estimate | `.venv/bin/python tools/hdrsw_estimate.py` after `make lib`; `tests/test_hdrsw_estimate.py` repeats it on a fresh build |
 | Liberty figures | lib/blstash_tt.lib and lib/blstash_ss.lib as `make lib` wrote them |
+
+## bl_rlat_r2_x1
+
+A D latch on the always-on supply VDDR, transparent while GATE = 1, whose storage is the
+8-CE balloon of "The balloon" (recover 2): every upset of one or two of its eight nodes
+recovers by itself. D may float while GATE = 0, and GATE is an always-on input. The cell is
+drawn and passes signoff's drc, abutment, lvs, pex, lef and original; its Liberty and timing
+arcs come with its characterisation (signoff/pending).
+
+| pin | direction | function |
+|---|---|---|
+| D | input | data; may float while GATE = 0 |
+| GATE | input, always-on | 1 writes D into the balloon, 0 holds |
+| Q | output, always-on | the stored value, buffered from N1 |
+| VDDR | supply | always-on 1.2 V; powers every device |
+| VDDV | supply | switched rail that passes through (centre rail) |
+| VSS | ground | both outer rails |
+
+Each of the eight C-elements is a two-input inverting stack (0.42 um NMOS, 0.64 um PMOS,
+L = 0.13 um). CE1, CE3 and CE5 add a GATE PMOS and a GATEB NMOS at the rails, and a TG
+(0.42/0.42 um) writes D into their nodes; each TG and its CE have a GATEB inverter of their
+own (0.30/0.42 um). Q comes from N1 through a 0.30/0.42 um inverter and an output stage
+with sg13g2_inv_1's widths (0.74/1.12 um), drawn as two fingers. These are the widths of
+"Balloon sizing". D reaches only the TGs' sources and drains.
+
+The layout is one row of slots, each in the lower or the upper half of the double row: the
+nodes that follow D, their TGs and Q's output stage below, the other nodes, the GATEB
+inverters and Q's first stage above. Every gate runs on as a GatPoly lane under the VDDV
+rail into the other half, where no device stands at its x, and meets its net's Metal2
+track there; five tracks a half hold every net. The order of the slots is placement's
+(section "Placement" of "Critical radius"), and every PMOS sits in one VDDR island with an
+ntap at each end.
+
+| figure | tt | ss | sg13g2_dlhq_1 |
+|---|---|---|---|
+| area (um2) | 195.96 (25.92 x 7.56 um, 54 sites) | | 30.84 (8.16 x 3.78 um) |
+| devices | 54 | | 18 |
+| wiring capacitance (fF) | 57.22 | | |
+| least critical radius R(S) (um) | 2.644, at N1 N2 N5 N6 | | |
+| largest VDDR current, D swept 0 to VDD, GATE = 0 (nA) | 0.391 | 1.593 | |
+| that current less the smaller at D = 0 and D = VDD (nA) | 0.082 | 0.622 | |
+
+The float figures are the larger of the two stored states (both held through the sweep)
+and are from benches/rlat_r2_float.sp on the extracted netlist. The limit on the second is
+5 nA. The latch draws its largest current with 1 stored and D at 0, where the three TGs
+leak from N1, N3 and N5 into D.
+
+Where the area goes (`.venv/bin/python tools/rlat_area.py`):
+
+| part | width (um) | area (um2) |
+|---|---|---|
+| keep-out columns, both sides | 4.20 | 31.75 |
+| C-elements | 12.45 | 94.08 |
+| write TGs | 3.24 | 24.49 |
+| GATEB inverters | 2.43 | 18.37 |
+| Q buffer | 2.13 | 16.10 |
+| space between slots | 0.84 | 6.35 |
+| ties and pins inside the island | 0.64 | 4.80 |
+
+The cell is 6.4 times sg13g2_dlhq_1. Because no slot stands over another, the double row's
+two halves hold one row of devices between them, and the gated C-elements are a lane wider
+than the plain ones because their clock pair is split across two lanes. A layout that
+stacks slots in both halves would need more routing than five Metal2 tracks a half.
+
+Runs, all on 2026-12-20:
+
+| figures | run |
+|---|---|
+| area, wiring capacitance | `signoff run signoff/blstash.toml`, figures bl_rlat_r2_x1.area_um2 and bl_rlat_r2_x1.wiring_fF |
+| R(S) | `blstash spacing bl_rlat_r2_x1` after `make cells` |
+| float figures | `signoff run signoff/blstash.toml --only spec`, bench rlat_r2_float at tt and ss |
+| area split | `.venv/bin/python tools/rlat_area.py` |
+| sg13g2_dlhq_1 | the kit's LEF (SIZE) and its cell netlist (18 devices) |

@@ -101,7 +101,7 @@ they are not (pending row `case:oracle_larger_minimal_sets`).
 
 For recover 4, `blstash oracle --recover 4 -j 1` (both methods, every set of 1 to 5
 nodes in both states, the paper's lists) took a median of 144 s of wall time on one core
-of this machine (farm-bench, two runs, 135 and 153 s).
+of this machine (whole-process timings, two runs, 135 and 153 s).
 
 ### Minimal failing sets of recover 2
 
