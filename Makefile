@@ -22,11 +22,14 @@
 #   make block           the routed block (block/) from the cells in build/: ORFS on
 #                        ihp-sg13g2 with pdngen's switches, then the block's odb checks;
 #                        results in build/block/ (BLOCK_TO=place stops after placement)
-#   make views           build, then copy the views that are committed (lef/, spice/, verilog/, lib/)
+#   make place           search the balloon latches' slot orders: build/place/CELL.order, which
+#                        the committed src/blstash/cells/CELL.order must equal
+#   make views           build and place, then copy what is committed (lef/, spice/, verilog/,
+#                        lib/, the slot orders)
 #   make drc lvs pex     signoff's checks of the drawn cells (signoff runs them; nothing here parses)
 #   make test            pytest alone
-#   make check           the test command: pytest, the oracle, the upset runs, the rules probe, a fresh
-#                        build, compare, the whole signoff run
+#   make check           the test command: pytest, the oracle, the upset runs, the rules probe, the
+#                        slot orders, a fresh build, compare, the whole signoff run
 #   make signoff         the whole sign-off run
 # Python 3.12: pyenv's build on the machine image; PY312=... names another.
 PY312   ?= /root/.pyenv/versions/3.12.1/bin/python3.12
@@ -41,7 +44,7 @@ CONFIG  := signoff/blstash.toml
 UV_PIN      := uv==0.9.30
 IHP_GF      := ihp-gdsfactory==2.0.1
 
-.PHONY: setup lock cells lib build compare oracle upset upset-paper upset-oracle qcrit upset-full sizing block block-finish views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock cells lib build compare oracle place upset upset-paper upset-oracle qcrit upset-full sizing block block-finish views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -148,7 +151,14 @@ block-finish:
 	@$(call block_check,build/block/6_final.odb --stage final --report build/block/report.txt \
 	  --metrics build/block/work/logs/ihp-sg13g2/bl_block/base)
 
-views: build
+# the balloon latches' slot orders (a search of about half a minute on four cores)
+PLACED := bl_rlat_r2_x1
+
+place: setup
+	@for c in $(PLACED); do $(VENV)/bin/blstash place $$c --out build/ || exit 1; done
+
+views: build place
+	cp build/place/*.order src/blstash/cells/
 	cp build/lef/*.lef lef/
 	cp build/spice/*.spice spice/
 	cp build/verilog/*.v verilog/
@@ -179,6 +189,7 @@ check: setup
 	@$(call timed,oracle,$(MAKE) --no-print-directory oracle)
 	@$(call timed,upset,$(MAKE) --no-print-directory upset)
 	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)
+	@$(call timed,place,$(MAKE) --no-print-directory place)
 	@rm -rf build/gds build/lef build/spice build/verilog build/extracted build/lib build/char
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
 	@$(call timed,lib,$(MAKE) --no-print-directory lib)

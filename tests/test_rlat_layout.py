@@ -149,3 +149,71 @@ def test_spacing_bad_input(case, tmp_path, capsys):
     assert rc == 2
     err = capsys.readouterr().err
     assert "error" in err and (str(path) in err or cell in err)
+
+
+def _run(seed, r, least=4000, count=1):
+    return (seed, [], (least, -count, -20000), r, (1, 2, 3))
+
+
+def test_choose_takes_the_largest_radius_in_both_orders():
+    a, b = _run(1, 2500.0), _run(2, 2800.0)
+    assert rlat.choose([a, b])[0] == 2 and rlat.choose([b, a])[0] == 2
+    # equal to 1 nm: the better x-window, in both orders
+    c, d = _run(3, 2800.2, least=4000), _run(4, 2799.9, least=4500)
+    assert rlat.choose([c, d])[0] == 4 and rlat.choose([d, c])[0] == 4
+    # all equal: the lower seed
+    e, f = _run(5, 2800.0), _run(6, 2800.0)
+    assert rlat.choose([f, e])[0] == 5
+    with pytest.raises(BlstashError, match="none of 0"):
+        rlat.choose([])
+    # a search that found nothing is passed over
+    assert rlat.choose([(7, None, None, None, None), a])[0] == 1
+    with pytest.raises(BlstashError, match="none of 1"):
+        rlat.choose([(7, None, None, None, None)])
+
+
+def test_committed_order_fits_and_matches_its_head():
+    text = rlat.order_path(2).read_text()
+    head = text.splitlines()[1]
+    pl = rlat.plan(2)
+    r, worst = place.least_radius(pl.placed, rlat.failing_sets(2), rlat.node_nets(2),
+                                  rlat._heights(), template.cell_h())
+    assert f"least R(S) on the slots {r / 1000:.3f} um" in head
+    assert f"least x-window {pl.score[0] / 1000:.3f} um" in head
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "half", "short"])
+def test_bad_order_file(case, tmp_path):
+    path = tmp_path / "x.order"
+    lines = rlat.order_path(2).read_text().splitlines()
+    if case == "garbled":
+        path.write_text("\n".join(lines[:3] + ["CE1 sideways"] + lines[3:]) + "\n")
+    elif case == "half":
+        path.write_text("\n".join(line.replace("lower", "upper") for line in lines) + "\n")
+    elif case == "short":
+        path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(BlstashError, match=str(path)):
+        rlat.read_order(2, path)
+
+
+def test_the_kept_seed_gives_the_committed_order():
+    head = rlat.order_path(2).read_text().splitlines()[1]
+    seed = int(head.split("kept seed ")[1].split(":")[0])
+    _, order, _, _, _ = rlat._restart(2, seed, place.MOVES)
+    assert order == [(slot.name, half) for slot, half in rlat.read_order(2)]
+
+
+def test_place_command(tmp_path, capsys):
+    rc = cli.main(["place", CELL, "--restarts", "2", "--moves", "400", "-j", "1", "--out", str(tmp_path)])
+    assert rc == 0
+    text = (tmp_path / "place" / f"{CELL}.order").read_text()
+    assert "2 restarts of 400 swaps" in text
+    assert len(rlat.read_order(2, tmp_path / "place" / f"{CELL}.order")) == len(rlat.slots(2))
+
+
+@pytest.mark.parametrize("argv", [["place", CELL, "--restarts", "0"], ["place", "bl_iso_and_x1"],
+                                  ["place", CELL, "--moves", "0"],
+                                  ["place", CELL, "--restarts", "1", "--moves", "5", "-j", "1"]])
+def test_place_bad_input(argv, capsys):
+    assert cli.main(argv) == 2
+    assert "error" in capsys.readouterr().err

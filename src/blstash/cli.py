@@ -1,4 +1,4 @@
-"""blstash build | rules | oracle | upset | char | spacing | block-check"""
+"""blstash build | rules | oracle | upset | char | place | spacing | block-check"""
 from __future__ import annotations
 
 import argparse
@@ -53,6 +53,34 @@ def _block_check(args) -> int:
             raise BlstashError(f"{report}: cannot write the report: {error.strerror}") from None
         print(f"wrote {report}")
     return 1 if failed else 0
+
+
+def _place(args) -> int:
+    from . import balloon, library
+    from .cells import rlat
+    from .char.engine import pool_size
+
+    if args.cell not in library.CELLS or args.cell not in balloon.CELLS:
+        drawn = sorted(set(library.CELLS) & set(balloon.CELLS))
+        raise BlstashError(f"place: {args.cell!r} is no drawn balloon cell; drawn: {', '.join(drawn)}")
+    if args.restarts < 1 or args.moves < 1:
+        raise BlstashError(f"place: restarts={args.restarts}, moves={args.moves}: at least 1 each")
+    jobs = args.jobs or pool_size()
+    recover = balloon.recover_of(args.cell)
+    runs, kept = rlat.search_order(recover, args.restarts, args.moves, jobs)
+    print("seed  least x-window um  sets at it  least R(S) on the slots um")
+    for seed, order, key, r, worst in runs:
+        if order is None:
+            print(f"{seed:4d}  no order fits the tracks")
+            continue
+        print(f"{seed:4d}  {key[0] / 1000:17.3f}  {-key[1]:10d}  {r / 1000:8.3f} at "
+              f"{' '.join(f'N{k}' for k in worst)}")
+    text = rlat.order_text(recover, runs, kept, args.restarts, args.moves)
+    path = Path(args.out) / "place" / f"{args.cell}.order"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"kept seed {kept[0]}; wrote {path}")
+    return 0
 
 
 def _spacing(args) -> int:
@@ -351,6 +379,12 @@ def main(argv: list[str] | None = None) -> int:
     u.add_argument("--out", default="build/", help="out/upset/CELL/LISTS/CORNER.csv, LISTS the list file's name "
                                                    "or qcrit")
     u.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (default: the cores this process may use)")
+    pl = sub.add_parser("place", help="search the slot order of a drawn balloon cell (out/place/CELL.order)")
+    pl.add_argument("cell", help="a drawn balloon cell (bl_rlat_r2_x1)")
+    pl.add_argument("--restarts", type=int, default=16, help="searches from seeds 1 to N (default 16)")
+    pl.add_argument("--moves", type=int, default=4000, help="swaps a search (default 4000)")
+    pl.add_argument("--out", default="build/")
+    pl.add_argument("-j", "--jobs", type=int, default=0, help="searches at once (default: the cores this process may use)")
     sp = sub.add_parser("spacing", help="critical radius R(S) of every minimal failing set, measured on the GDS")
     sp.add_argument("cell", help="a drawn balloon cell (bl_rlat_r2_x1)")
     sp.add_argument("--gds", help="this GDS in place of OUT/gds/CELL.gds")
@@ -374,6 +408,8 @@ def main(argv: list[str] | None = None) -> int:
             return _upset(args)
         if args.cmd == "spacing":
             return _spacing(args)
+        if args.cmd == "place":
+            return _place(args)
         raise BlstashError(f"{args.cmd}: not built yet ({NOT_BUILT[args.cmd]}; signoff/pending)")
     except BlstashError as e:
         print(f"blstash: error: {e}", file=sys.stderr)

@@ -275,3 +275,32 @@ def search(slots: list[tuple[Slot, int]], sets, node_nets, x0: int, extra_pads,
         raise BlstashError(f"no slot order found whose Metal2 fits {n_tracks} tracks a half "
                            f"({moves} swaps, seed {seed})")
     return best, best_key[1:]
+
+
+def rectangles(placed: list[Placed], node_nets, heights: dict[str, int], cell_h: int
+               ) -> dict[int, list[tuple[int, int, int, int]]]:
+    """Each node's source/drain pieces as the slots will draw them, in nm."""
+    out: dict[int, list] = {k: [] for k in node_nets}
+    for p in placed:
+        for r in p.slot.rows:
+            y0, y1 = heights[r.kind], heights[r.kind] + r.w
+            if p.half == UPPER:
+                y0, y1 = cell_h - y1, cell_h - y0
+            for net, x0, x1 in r.diffusions():
+                for k, nets in node_nets.items():
+                    if net in nets:
+                        out[k].append((p.x + x0, y0, p.x + x1, y1))
+    return out
+
+
+def least_radius(placed: list[Placed], sets, node_nets, heights, cell_h) -> tuple[float, tuple[int, ...]]:
+    """The least R(S) in nm over the sets, on the pieces the slots will draw, and its set
+    (the first among equals)."""
+    from .spacing import radius
+    rects = rectangles(placed, node_nets, heights, cell_h)
+    best = None
+    for s in sets:
+        r, _ = radius([rects[k] for k in s])
+        if best is None or round(r) < round(best[0]):
+            best = (r, s)
+    return best

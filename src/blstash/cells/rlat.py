@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import functools
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import balloon as bl
 from .. import place, rules, template
@@ -165,58 +166,148 @@ def _heights() -> dict[str, int]:
     return {"n": yn, "p": yp}
 
 
-@functools.lru_cache(maxsize=None)
-def plan(recover: int = 2) -> Plan:
-    if recover not in DRAWN:
-        raise BlstashError(f"{name(recover)} is not drawn yet")
-    K = template.keepout()
-    order = slots(recover)
+# the order search that `blstash place` runs: restarts from seeds 1 to RESTARTS, each of
+# place.MOVES swaps; the best order of each is then judged by R(S) on its slots
+RESTARTS = 16
 
-    # the island's tie sits under the lower strap at its left end; the first slot starts
-    # with its PMOS NW.c inside the island and its lanes clear of the tie
-    tap_w = max(template.tap_h(), ceil_grid(rules.rule("Act.d") * 1e6 / template.tap_h()))   # Act.d: um2
-    ntap = (K + nm("NW.e"), K + nm("NW.e") + tap_w)
 
-    def start(first: stack.Slot) -> int:
+class _Setup:
+    """What plan and the order search share: the slots, the first slot's x, the pins and
+    the island's ties."""
+
+    def __init__(self, recover: int):
+        if recover not in DRAWN:
+            raise BlstashError(f"{name(recover)} is not drawn yet")
+        self.recover = recover
+        self.K = K = template.keepout()
+        self.slots = slots(recover)
+        # the island's first tie sits under the lower strap at its left end; the first slot
+        # starts with its PMOS NW.c inside the island and its lanes clear of the tie
+        self.tap_w = max(template.tap_h(), ceil_grid(rules.rule("Act.d") * 1e6 / template.tap_h()))  # Act.d: um2
+        self.ntap = (K + nm("NW.e"), K + nm("NW.e") + self.tap_w)
+        self.x0 = max(self._start(s) for s, _ in self.slots)
+        # the D pin left of every slot, clear of the VDDR stripe; each pin is a Metal1 bar
+        # PIN_LEN long with its Via1 at the end that meets its track
+        self.x_d = ceil_grid(template.stripe_x() + template.STRIPE_W // 2 + nm("M2.b") + PIN_LEN
+                             - place.via_pad() // 2)
+        self.n_tracks = len(place.tracks())
+
+    def _start(self, first: stack.Slot) -> int:
         p0 = min(r.x0 for r in first.rows if r.kind == "p")
         l0 = min(x for x, _, _ in first.lanes())
-        x = max(K + nm("NW.c") - p0, ntap[1] + place.lane_to_activ() - l0)
-        return ceil_grid(x)
+        return ceil_grid(max(self.K + nm("NW.c") - p0, self.ntap[1] + place.lane_to_activ() - l0))
 
-    # the D pin left of every slot, clear of the VDDR stripe; each pin is a Metal1 bar
-    # PIN_LEN long with its Via1 at the end that meets its track
-    x_d = ceil_grid(template.stripe_x() + template.STRIPE_W // 2 + nm("M2.b") + PIN_LEN
-                    - place.via_pad() // 2)
-
-    def right(placed):
+    def right(self, placed):
         """The second tie right of every lane (LU.a leaves no P+ Activ past 20 um from a
         tie), then GATE's bridge and the Q pin."""
         r0 = ceil_grid(max(x for p in placed for x, _, _ in p.lanes()) + place.lane_to_activ())
         x_g = ceil_grid(max([x + place.pad_to_pad() for p in placed[-2:] for x, _, _ in p.lanes()]
                             + [x + place.col_to_pad() for p in placed[-2:] for x, _, _ in p.columns()]
                             + [a1 + place.lane_to_activ() for p in placed[-2:] for _, _, a1 in p.activ()]
-                            + [r0 + tap_w + place.lane_to_activ()]))
-        return (r0, r0 + tap_w), x_g, x_g + place.pad_to_pad()
+                            + [r0 + self.tap_w + place.lane_to_activ()]))
+        return (r0, r0 + self.tap_w), x_g, x_g + place.pad_to_pad()
 
-    def extra(placed):
-        _, x_g, x_q = right(placed)
-        return {place.LOWER: {"D": [x_d], "Q": [x_q], "GATE": [x_g]}, place.UPPER: {"GATE": [x_g]}}
+    def extra(self, placed):
+        _, x_g, x_q = self.right(placed)
+        return {place.LOWER: {"D": [self.x_d], "Q": [x_q], "GATE": [x_g]}, place.UPPER: {"GATE": [x_g]}}
 
-    # the search's positions need a start that fits every first slot
-    x0 = max(start(s) for s, _ in order)
-    n_tracks = len(place.tracks())
-    best, score = place.search(order, failing_sets(recover), node_nets(recover), x0, extra, n_tracks)
-    placed = place.positions(best, x0)
-    ext = extra(placed)
-    tie_r, x_g, x_q = right(placed)
+
+def _restart(recover: int, seed: int, moves: int):
+    """(seed, order, key, least R nm, its set), or (seed, None, ...) where the search found
+    no order that fits the tracks."""
+    setup = _Setup(recover)
+    try:
+        order, key = place.search(setup.slots, failing_sets(recover), node_nets(recover), setup.x0,
+                                  setup.extra, setup.n_tracks, seed=seed, moves=moves)
+    except BlstashError:
+        return seed, None, None, None, None
+    placed = place.positions(order, setup.x0)
+    r, worst = place.least_radius(placed, failing_sets(recover), node_nets(recover), _heights(),
+                                  template.cell_h())
+    return seed, [(slot.name, half) for slot, half in order], key, r, worst
+
+
+def search_order(recover: int, restarts: int = RESTARTS, moves: int = place.MOVES, jobs: int = 1):
+    """Every restart's best order, and the one kept: the largest least R(S) on the slots
+    to 1 nm, then the best x-window key, then the lower seed."""
+    from concurrent.futures import ProcessPoolExecutor
+    seeds = range(place.SEED, place.SEED + restarts)
+    if jobs > 1:
+        with ProcessPoolExecutor(jobs) as pool:
+            runs = list(pool.map(_restart, [recover] * restarts, seeds, [moves] * restarts))
+    else:
+        runs = [_restart(recover, seed, moves) for seed in seeds]
+    return runs, choose(runs)
+
+
+def choose(runs):
+    """The run (seed, order, key, R nm, set) with the largest least R(S) to 1 nm, then the
+    best x-window key, then the lower seed."""
+    found = [run for run in runs if run[1] is not None]
+    if not found:
+        raise BlstashError(f"place: none of {len(runs)} searches found an order that fits the tracks")
+    return max(found, key=lambda run: (round(run[3]), run[2], -run[0]))
+
+
+def order_path(recover: int) -> Path:
+    return Path(__file__).with_name(f"{name(recover)}.order")
+
+
+def order_text(recover: int, runs, kept, restarts: int, moves: int) -> str:
+    seed, order, key, r, worst = kept
+    lines = [f"# {name(recover)}: slot order written by `blstash place {name(recover)}` "
+             "(src/blstash/place.py); do not edit.",
+             f"# {restarts} restarts of {moves} swaps from seed {place.SEED}; kept seed {seed}: "
+             f"least x-window {key[0] / 1000:.3f} um, least R(S) on the slots {r / 1000:.3f} um "
+             f"at {' '.join(f'N{k}' for k in worst)}"]
+    lines += [f"{slot} {'lower' if half == place.LOWER else 'upper'}" for slot, half in order]
+    return "\n".join(lines) + "\n"
+
+
+def read_order(recover: int, path: Path | None = None) -> list[tuple[stack.Slot, int]]:
+    """The committed slot order, checked against the cell's slots."""
+    path = path or order_path(recover)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise BlstashError(f"{path}: cannot read the slot order ({e.strerror}); `make place` writes it") from None
+    by_name = {slot.name: (slot, half) for slot, half in slots(recover)}
+    order = []
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        f = line.split()
+        if len(f) != 2 or f[1] not in ("lower", "upper") or f[0] not in by_name:
+            raise BlstashError(f"{path}:{n}: {line!r} is not a slot of {name(recover)} and its half")
+        slot, half = by_name[f[0]]
+        if half != (place.LOWER if f[1] == "lower" else place.UPPER):
+            raise BlstashError(f"{path}:{n}: {f[0]} belongs in the other half; `make place` renews the order")
+        order.append((slot, half))
+    names = [slot.name for slot, _ in order]
+    if sorted(names) != sorted(by_name):
+        raise BlstashError(f"{path}: the order names {sorted(names)}, the cell has {sorted(by_name)}; "
+                           "`make place` renews it")
+    return order
+
+
+@functools.lru_cache(maxsize=None)
+def plan(recover: int = 2) -> Plan:
+    setup = _Setup(recover)
+    placed = place.positions(read_order(recover), setup.x0)
+    ext = setup.extra(placed)
+    pads = place.nets_by_half(placed, ext)
+    tracks = {h: place.assign(pads[h], setup.n_tracks) for h in (place.LOWER, place.UPPER)}
+    if any(t is None for t in tracks.values()):
+        raise BlstashError(f"{order_path(recover)}: the order's nets need more than {setup.n_tracks} "
+                           "tracks a half; `make place` renews it")
+    tie_r, x_g, x_q = setup.right(placed)
     p_right = max(p.x + r.x1 for p in placed for r in p.slot.rows if r.kind == "p")
-    need = max(p_right + nm("NW.c") + K, tie_r[1] + nm("NW.e") + K,
+    need = max(p_right + nm("NW.c") + setup.K, tie_r[1] + nm("NW.e") + setup.K,
                x_q - place.via_pad() // 2 + PIN_LEN + nm("M1.b"))
     sites = -(-need // template.site_w())
-    pads = place.nets_by_half(placed, ext)
-    tracks = {h: place.assign(pads[h], n_tracks) for h in (place.LOWER, place.UPPER)}
+    score = place.score(placed, failing_sets(recover), node_nets(recover))
     return Plan(recover, placed, sites, sites * template.site_w(), tracks, pads,
-                {"D": x_d, "Q": x_q, "GATE": x_g}, (ntap, tie_r), score)
+                {"D": setup.x_d, "Q": x_q, "GATE": x_g}, (setup.ntap, tie_r), score)
 
 
 def layout(recover: int = 2) -> Canvas:

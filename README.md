@@ -66,6 +66,8 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
     blstash build bl_iso_and_x1 --out build/      # one cell
     blstash build bl_hdrsw_x2 --out build/        # the header switch, drive 2
     blstash build bl_rlat_r2_x1 --out build/      # the 8-CE retention latch
+    blstash place bl_rlat_r2_x1                   # search the slot order (make place); the
+                                                  # committed src/blstash/cells/CELL.order must equal it
     blstash spacing bl_rlat_r2_x1                 # after make cells: R(S) of every minimal
                                                   # failing set on build/gds, and the placement
     blstash build --all && make drc lvs pex       # every cell, then signoff's drawn checks

@@ -205,15 +205,15 @@ nodes that follow D, their TGs and Q's output stage below, the other nodes, the 
 inverters and Q's first stage above. Every gate runs on as a GatPoly lane under the VDDV
 rail into the other half, where no device stands at its x, and meets its net's Metal2
 track there; five tracks a half hold every net. The order of the slots is placement's
-(section "Placement" of "Critical radius"), and every PMOS sits in one VDDR island with an
+("Critical radius", section "Placement"), and every PMOS sits in one VDDR island with an
 ntap at each end.
 
 | figure | tt | ss | sg13g2_dlhq_1 |
 |---|---|---|---|
 | area (um2) | 195.96 (25.92 x 7.56 um, 54 sites) | | 30.84 (8.16 x 3.78 um) |
 | devices | 54 | | 18 |
-| wiring capacitance (fF) | 57.22 | | |
-| least critical radius R(S) (um) | 2.644, at N1 N2 N5 N6 | | |
+| wiring capacitance (fF) | 59.12 | | |
+| least critical radius R(S) (um) | 2.803, at N3 N4 N7 N8 | | |
 | largest VDDR current, D swept 0 to VDD, GATE = 0 (nA) | 0.391 | 1.593 | |
 | that current less the smaller at D = 0 and D = VDD (nA) | 0.082 | 0.622 | |
 
@@ -244,7 +244,7 @@ Runs, all on 2026-12-20:
 | figures | run |
 |---|---|
 | area, wiring capacitance | `signoff run signoff/blstash.toml`, figures bl_rlat_r2_x1.area_um2 and bl_rlat_r2_x1.wiring_fF |
-| R(S) | `blstash spacing bl_rlat_r2_x1` after `make cells` |
+| R(S) | `blstash spacing bl_rlat_r2_x1` after `make cells`, on the order `make place` wrote |
 | float figures | `signoff run signoff/blstash.toml --only spec`, bench rlat_r2_float at tt and ss |
 | area split | `.venv/bin/python tools/rlat_area.py` |
 | sg13g2_dlhq_1 | the kit's LEF (SIZE) and its cell netlist (18 devices) |

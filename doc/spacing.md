@@ -35,28 +35,34 @@ as GatPoly lanes into the other half, where they meet their nets' Metal2 tracks.
 half has five tracks, and an order of slots is drawable only when the nets of each half
 fit them (a left-edge assignment).
 
-Placement searches the orders by swapping pairs of slots, from a fixed seed (1) and for a
-fixed count of swaps (4,000). It first brings every half within its tracks, then makes the
-least, over the oracle's minimal failing sets of any size, of the x-window that holds one
-diffusion of every node of the set as large as it can, with ties going to fewer sets at
-that least and then to the narrower order. The x-window is twice the part of R(S) along
-the row; it ranks an order from the slot descriptions alone in microseconds, where
-measuring R(S) on a drawn layout takes seconds. `blstash spacing CELL` then measures R(S)
-on the GDS as built and prints the order it used.
+`blstash place CELL` (`make place`) searches the orders. Each search swaps pairs of slots
+from a fixed seed for a fixed count of swaps (4,000), from the halves alternating in node
+order. It first brings every half within its tracks, then makes the least, over the
+oracle's minimal failing sets of any size, of the x-window that holds one diffusion of
+every node of the set as large as it can, with ties going to fewer sets at that least and
+then to the narrower order. The x-window is twice the part of R(S) along the row, and it
+ranks an order from the slot descriptions alone in microseconds. Sixteen searches run from
+seeds 1 to 16, and of their best orders the one kept has the largest least R(S) computed
+on the pieces its slots will draw, then the best x-window, then the lower seed. The kept
+order is committed as src/blstash/cells/CELL.order, which the layout reads, and the signoff
+run's rebuilt check compares it with the one `make place` writes in CI. `blstash spacing
+CELL` then measures R(S) on the GDS as built and prints the order it used.
 
-For bl_rlat_r2_x1 the search ends at a least x-window of 4.18 um, held by one set, in a
-cell of 54 sites, and the 28 minimal failing sets (the same in both states) measure as
-follows on the drawn cell (`blstash spacing bl_rlat_r2_x1` after `make cells`).
+For bl_rlat_r2_x1 the searches end at least R(S) of 1.245 to 2.803 um on the slots, and
+two seeds reach 2.803 um. The kept order (seed 8) has a least x-window of 4.575 um, and the
+28 minimal failing sets (the same in both states) measure as follows on the drawn cell
+(`blstash spacing bl_rlat_r2_x1` after `make cells`), equal to 1 nm to the figure on the
+slots.
 
 | figure | value |
 |---|---|
-| least R(S) | 2.644 um, at N1 N2 N5 N6, both states |
-| next sets | N1 N7 N8 2.668 um, N2 N5 N7 2.716 um, N1 N5 N7 2.769 um |
-| largest R(S) | 7.793 um (N2 N3 N4, N3 N4 N5, N3 N4 N7 N8) |
+| least R(S) | 2.803 um, at N3 N4 N7 N8, both states |
+| next sets | N3 N5 N7 2.863 um, N3 N4 N5 2.902 um, N3 N5 N8 2.994 um |
+| largest R(S) | 9.040 um (N1 N2 N5 N6, N2 N3 N6 N7, N2 N4 N6, N2 N6 N8) |
 
-The search keeps only orders whose nets fit five tracks a half, so the least R(S) is the
-best it found among drawable orders, not among every order. The interleaved start, the
-halves alternating in node order, needs eight tracks in the upper half.
+The searches keep only orders whose nets fit five tracks a half, so the least R(S) is the
+best they found among drawable orders, not among every order. The halves alternating in
+node order, where each search starts, need eight tracks in the upper half.
 
 ## Reading the layout
 
