@@ -11,7 +11,7 @@ from blstash.cli import main
 from blstash.errors import BlstashError
 from blstash.oracle import claims, report, search
 
-# a chain behind two cross-coupled inverters; its verdicts are made up by hand below
+# a chain behind two cross-coupled inverters; its verdicts are typed in below, not searched
 CHAIN = {1: (2,), 2: (1,), 3: (2,), 4: (3,)}
 
 

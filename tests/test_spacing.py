@@ -7,9 +7,11 @@ import klayout.db as kdb
 import numpy as np
 import pytest
 
-from blstash import spacing, tech
+from blstash import spacing
 from blstash.errors import BlstashError
 from blstash.spacing import Touch, diffusions, least, measure, radius, report
+
+import gdsfiles
 
 CELL = "bl_spacing"
 
@@ -47,15 +49,7 @@ def _through_poly(shapes, labels, x, y, net):
 
 
 def _write(path, shapes, labels, cell=CELL, dbu=0.001):
-    ly = kdb.Layout()
-    ly.dbu = dbu
-    top = ly.create_cell(cell)
-    for layer, shape in shapes:
-        top.shapes(ly.layer(*tech.layer(layer))).insert(kdb.Box(*shape) if isinstance(shape, tuple) else shape)
-    for metal, net, x, y in labels:
-        top.shapes(ly.layer(*tech.layer(metal, "text"))).insert(kdb.Text(net, kdb.Trans(x, y)))
-    ly.write(str(path))
-    return path
+    return gdsfiles.write(path, cell, shapes, labels, dbu=dbu)
 
 
 # Hand-worked cell, recover 2 (TGs on N1, N3 and N5), pieces in nm:

@@ -13,6 +13,8 @@ from blstash.cells import iso
 from blstash.errors import BlstashError
 from blstash.netlist import Netlist
 
+import gdsfiles
+
 CELL = iso.NAME
 
 
@@ -57,19 +59,7 @@ W, H = 2000, 3000          # made-up outline (nm)
 
 
 def _tiny_gds(path: Path, cell: str, shapes=(), labels=(), outline=(0, 0, W, H), dbu=0.001) -> Path:
-    """A small flat GDS: shapes (layer, box tuple or polygon) and labels (metal, net, x, y)
-    in database units, on the kit's layer numbers as tech.layer() reads them."""
-    ly = kdb.Layout()
-    ly.dbu = dbu
-    top = ly.create_cell(cell)
-    if outline is not None:
-        top.shapes(ly.layer(*tech.boundary_layer())).insert(kdb.Box(*outline))
-    for layer, shape in shapes:
-        top.shapes(ly.layer(*tech.layer(layer))).insert(kdb.Box(*shape) if isinstance(shape, tuple) else shape)
-    for metal, net, x, y in labels:
-        top.shapes(ly.layer(*tech.layer(metal, "text"))).insert(kdb.Text(net, kdb.Trans(x, y)))
-    ly.write(str(path))
-    return path
+    return gdsfiles.write(path, cell, shapes, labels, outline, dbu)
 
 
 def _tiny_netlist(cell: str, ports: tuple[str, ...]) -> Netlist:

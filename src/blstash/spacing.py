@@ -10,6 +10,7 @@ import numpy as np
 from . import balloon as bl
 from . import tech
 from .cells.rlat import gateb
+from .views import read_gds
 from .errors import BlstashError
 
 # design choice: the solver's answer is at most this far above the exact radius (nm), well
@@ -103,18 +104,7 @@ def diffusions(gds_path, cell: str, nets) -> dict[str, list[tuple[int, int, int,
     import klayout.db as kdb
 
     path = Path(gds_path)
-    if not path.is_file():
-        raise BlstashError(f"{path}: no such GDS file")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as e:
-        raise BlstashError(f"{path}: cannot read the GDS ({e})") from None
-    if abs(ly.dbu - 0.001) > 1e-12:
-        raise BlstashError(f"{path}: database unit {ly.dbu} um, expected 0.001 um")
-    top = ly.cell(cell)
-    if top is None:
-        raise BlstashError(f"{path}: no cell {cell}")
+    ly, top = read_gds(path, cell)
     top.flatten(True)
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))

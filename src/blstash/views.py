@@ -28,21 +28,33 @@ def _rects(region) -> list[tuple[int, int, int, int]]:
     return sorted(out, key=lambda r: (r[1], r[0]))
 
 
+def read_gds(gds, cell: str):
+    """(layout, top cell) of a cell's GDS in a database unit of 1 nm, or an error naming the
+    file."""
+    import klayout.db as kdb
+
+    path = Path(gds)
+    if not path.is_file():
+        raise BlstashError(f"{path}: no such GDS file")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as e:
+        raise BlstashError(f"{path}: cannot read the GDS ({e})") from None
+    if abs(ly.dbu - 0.001) > 1e-12:
+        raise BlstashError(f"{path}: database unit {ly.dbu} um, expected 0.001 um")
+    top = ly.cell(cell)
+    if top is None:
+        raise BlstashError(f"{path}: no cell {cell}")
+    return ly, top
+
+
 def lef(gds: Path, nl: Netlist) -> str:
     """The LEF abstract of a cell, read from its GDS: each labelled net's connected metal
     on that layer is its pin; all other metal is OBS."""
     import klayout.db as kdb
 
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise BlstashError(f"{gds}: cannot read the GDS ({e})") from None
-    if abs(ly.dbu - 0.001) > 1e-12:
-        raise BlstashError(f"{gds}: database unit {ly.dbu}, expected 0.001 um")
-    top = ly.cell(nl.cell)
-    if top is None:
-        raise BlstashError(f"{gds}: no cell {nl.cell}")
+    ly, top = read_gds(gds, nl.cell)
     # find_layer gives None for a layer the file lacks, which KLayout would take as the
     # first layer of the file: test it before reading shapes from it
     bli = ly.find_layer(*tech.boundary_layer())
