@@ -217,3 +217,27 @@ def test_place_command(tmp_path, capsys):
 def test_place_bad_input(argv, capsys):
     assert cli.main(argv) == 2
     assert "error" in capsys.readouterr().err
+
+
+def test_radius_on_the_gds_equals_the_slots(gds):
+    from blstash import spacing
+    from blstash.oracle import claims
+    sets = claims.minimal_failing(balloon.balloon(2))
+    _, lowest = spacing.measure(gds, CELL, sets, 2)
+    pl = rlat.plan(2)
+    r, worst = place.least_radius(pl.placed, rlat.failing_sets(2), rlat.node_nets(2),
+                                  rlat._heights(), template.cell_h())
+    assert lowest.nm == round(r) and lowest.nodes == worst
+
+
+def test_area_split_adds_up():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location(
+        "rlat_area", Path(__file__).parents[1] / "tools" / "rlat_area.py")
+    tool = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(tool)
+    parts = tool.split(2)
+    assert sum(parts.values()) == rlat.plan(2).width
+    assert parts["keep-out columns"] == 2 * template.keepout()
+    assert all(v >= 0 for v in parts.values())
