@@ -282,7 +282,9 @@ Cases of the second reading of the plan
        inverters included; placement places the TGs too.
      - ``blstash spacing bl_rlat_r2_x1`` on the built GDS; ``tests/test_spacing.py`` (a
        hand-worked cell in which the node is touched through its GATEB diffusion);
-       ``tests/test_place.py`` (the x-window placement ranks by, with the TG slots).
+       ``tests/test_place.py`` (the x-window placement ranks by, with the TG slots);
+       ``tests/test_rlat_layout.py`` (the least R(S) on the built GDS equals the one on
+       the slots the order was kept by).
    * - C4
      - Nothing runs bl_rdffr_r4_x1 with SAVE or RESTORE during reset
      - A missing or inverted block of RESTORE under RESET_B would ship.
