@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from . import rules, template
 from .canvas import ceil_grid, nm
 from .errors import BlstashError
-from .leaves.stack import Slot, col_edge, col_gate, lane_pitch
+from .leaves.stack import Slot
 
 LOWER, UPPER = 0, 1
 # fixed seed of the order search, and its length in moves
@@ -116,8 +116,7 @@ def gap(prev: Placed, slot: Slot, half: int) -> int:
             for k2, a0, _ in probe.activ():
                 if k2 == kind:
                     need = max(need, a1 + nm("Act.b") - a0)
-    g = 5
-    return -(-need // g) * g
+    return ceil_grid(need)
 
 
 @functools.lru_cache(maxsize=None)
