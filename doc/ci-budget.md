@@ -6,27 +6,30 @@ build/ci-times.txt. The whole-run figures are whole-process timings of a fresh c
 main followed by `HOME= bash .ci/run`, a cold set-up each time (empty uv cache, new venv,
 packages fetched again), pinned to cores 0 and 1 as `taskset -c 0,1` pins them.
 
-Runs: two runs on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB, pinned to
-two cores, both of commit "open list: the full enumeration of the 24-CE balloon has not been
-run", each timed as one whole process (no warm-up) around the clone and `.ci/run`. Only
-commands that read logs ran beside them.
+Runs: one run on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB, pinned to
+two cores, of commit "views: one reader of a cell's GDS for the LEF writer and spacing; the
+tests' made-up GDS writer shared", timed as one whole process (no warm-up) around the clone
+and `.ci/run`. Only commands that read logs ran beside it. The earlier column is the median
+of two runs of commit "open list: the full enumeration of the 24-CE balloon has not been
+run", before bl_rlat_r2_x1 was drawn.
 
-| stage | what it does | run 1 / run 2 (s) |
-|---|---|---|
-| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 22 / 26 |
-| pytest | `make test` (780 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures, the characteriser and the upset engine, the oracle on 8- and 16-CE balloons, bl_hdrsw_x2 built, extracted and its bench run at tt and ss, the block checks on databases OpenROAD writes) | 149 / 144 |
-| oracle | `make oracle`: the balloon's claims for recover 2, 3 and 4 by explicit search and z3, two processes | 136 / 110 |
-| upset | `make upset`: the paper's lists on bl_rlat_r4_x1 at tt and ss, every 1- and 2-node list and every control list of bl_rlat_r2_x1 at tt, 1,530 ngspice runs, two at a time | 691 / 572 |
-| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 35 rules | 24 / 28 |
-| cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 1 / 1 |
-| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss | 96 / 113 |
-| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 33 / 40 |
-| block | `make block`: the routed block through ORFS on two cores, with its checks after pdngen, after placement and on the final database | 149 / 161 |
-| signoff | `signoff run signoff/blstash.toml` whole; its routed item took 76 / 84 s, and its faults item 336 / 400 s: the recover-4 oracle on the clean and the patched copy, the block flow to placement in the copy with ISO buffered, and the paper's lists at tt on the clean copy and with the strike's sense reversed | 413 / 494 |
-| whole `.ci/run` | wall time, median of the two (min to max) | 1,711 (1,697 to 1,724) |
+| stage | what it does | this run (s) | earlier (s) |
+|---|---|---|---|
+| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 30 | 24 |
+| pytest | `make test` (912 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures, the characteriser, the float bench and the upset engine, the oracle on 8- and 16-CE balloons, bl_hdrsw_x2 built, extracted and its bench run at tt and ss, bl_rlat_r2_x1 built and measured for R(S), one slot-order search, the block checks on databases OpenROAD writes) | 185 | 147 |
+| oracle | `make oracle`: the balloon's claims for recover 2, 3 and 4 by explicit search and z3, two processes | 128 | 123 |
+| upset | `make upset`: the paper's lists on bl_rlat_r4_x1 at tt and ss, every 1- and 2-node list and every control list of bl_rlat_r2_x1 at tt, 1,530 ngspice runs, two at a time | 749 | 632 |
+| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 37 rules | 29 | 26 |
+| place | `make place`: sixteen searches of bl_rlat_r2_x1's slot order, two at a time | 60 | |
+| cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 3 | 1 |
+| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss (the latch is left out) | 119 | 105 |
+| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 36 | 37 |
+| block | `make block`: the routed block through ORFS on two cores, with its checks after pdngen, after placement and on the final database | 166 | 155 |
+| signoff | `signoff run signoff/blstash.toml` whole; its routed item took 133 s, and its faults item 442 s: the recover-4 oracle on the clean and the patched copy, the block flow to placement in the copy with ISO buffered, the paper's lists at tt on the clean copy and with the strike's sense reversed, and the cells rebuilt without the latch's island ties | 577 | 454 |
+| whole `.ci/run` | wall time | 2,096 | 1,711 (1,697 to 1,724) |
 
 The upset stage is now the longest, a third of the run or more. The block stage is mostly
-ORFS. In run 2 its own stage times add up to 101 s: detailed routing 44 s, global routing
+ORFS. In the second of the earlier runs its own stage times add up to 101 s: detailed routing 44 s, global routing
 with the Via2 step 31 s, clock tree 7 s, the GDS merge and the final report 9 s, synthesis,
 floorplan with pdngen and placement 10 s. The rest of the stage is tool start-up, the three
 `blstash block-check` runs (each reads the database through OpenROAD's Python) and the
