@@ -55,14 +55,19 @@ def _block_check(args) -> int:
     return 1 if failed else 0
 
 
-def _place(args) -> int:
+def _drawn_balloon(cmd: str, cell: str) -> None:
     from . import balloon, library
+    if cell not in library.CELLS or cell not in balloon.CELLS:
+        drawn = sorted(set(library.CELLS) & set(balloon.CELLS))
+        raise BlstashError(f"{cmd}: {cell!r} is no drawn balloon cell; drawn: {', '.join(drawn)}")
+
+
+def _place(args) -> int:
+    from . import balloon
     from .cells import rlat
     from .char.engine import pool_size
 
-    if args.cell not in library.CELLS or args.cell not in balloon.CELLS:
-        drawn = sorted(set(library.CELLS) & set(balloon.CELLS))
-        raise BlstashError(f"place: {args.cell!r} is no drawn balloon cell; drawn: {', '.join(drawn)}")
+    _drawn_balloon("place", args.cell)
     if args.restarts < 1 or args.moves < 1:
         raise BlstashError(f"place: restarts={args.restarts}, moves={args.moves}: at least 1 each")
     jobs = args.jobs or pool_size()
@@ -84,13 +89,11 @@ def _place(args) -> int:
 
 
 def _spacing(args) -> int:
-    from . import balloon, library, spacing
+    from . import balloon, spacing
     from .cells import rlat
     from .oracle import claims
 
-    if args.cell not in library.CELLS or args.cell not in balloon.CELLS:
-        drawn = sorted(set(library.CELLS) & set(balloon.CELLS))
-        raise BlstashError(f"spacing: {args.cell!r} is no drawn balloon cell; drawn: {', '.join(drawn)}")
+    _drawn_balloon("spacing", args.cell)
     recover = balloon.recover_of(args.cell)
     gds = Path(args.gds) if args.gds else Path(args.out) / "gds" / f"{args.cell}.gds"
     plan = rlat.plan(recover)

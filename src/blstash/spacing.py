@@ -9,7 +9,7 @@ import numpy as np
 
 from . import balloon as bl
 from . import tech
-from .cells.rlat import gateb
+from .cells.rlat import node_nets
 from .views import read_gds
 from .errors import BlstashError
 
@@ -199,11 +199,6 @@ class SetRadius:
         return round(self.radius * 1000)
 
 
-def node_nets(k: int, b: bl.Balloon) -> tuple[str, ...]:
-    """A node's own net and, where it has a write TG, the GATEB net that writes it when struck."""
-    return (f"N{k}", gateb(k)) if k in b.written else (f"N{k}",)
-
-
 def measure(gds_path, cell: str, sets, recover: int) -> tuple[list[SetRadius], SetRadius]:
     """R(S) for every (nodes, d) of sets, and the least (the first given, among equals)."""
     try:
@@ -218,12 +213,13 @@ def measure(gds_path, cell: str, sets, recover: int) -> tuple[list[SetRadius], S
             raise BlstashError(f"{gds_path}: set {nodes} at D={d} is not a set of balloon recover "
                                f"{recover} nodes (N1 to N{len(b.inputs)}) with D 0 or 1")
 
-    wanted = sorted({net for nodes, _ in sets for k in nodes for net in node_nets(k, b)})
+    nets_of = node_nets(recover)
+    wanted = sorted({net for nodes, _ in sets for k in nodes for net in nets_of[k]})
     rects = diffusions(gds_path, cell, wanted)
 
     results = []
     for nodes, d in sets:
-        owners = [[(net, r) for net in node_nets(k, b) for r in rects[net]] for k in nodes]
+        owners = [[(net, r) for net in nets_of[k] for r in rects[net]] for k in nodes]
         r, chosen = radius([[r for _, r in group] for group in owners])
         touched = tuple(Touch(k, *group[i]) for k, group, i in zip(nodes, owners, chosen))
         results.append(SetRadius(nodes, d, r / 1000, touched))

@@ -157,6 +157,7 @@ class Plan:
     pins: dict              # "D", "Q", "GATE" -> x
     ties: tuple             # (x0, x1) of the island's two ties
     score: tuple
+    pmos: tuple             # x of the leftmost and rightmost PMOS Activ edges
 
 
 def _heights() -> dict[str, int]:
@@ -301,13 +302,15 @@ def plan(recover: int = 2) -> Plan:
         raise BlstashError(f"{order_path(recover)}: the order's nets need more than {setup.n_tracks} "
                            "tracks a half; `make place` renews it")
     tie_r, x_g, x_q = setup.right(placed)
+    p_left = min(p.x + r.x0 for p in placed for r in p.slot.rows if r.kind == "p")
     p_right = max(p.x + r.x1 for p in placed for r in p.slot.rows if r.kind == "p")
     need = max(p_right + nm("NW.c") + setup.K, tie_r[1] + nm("NW.e") + setup.K,
                x_q - place.via_pad() // 2 + PIN_LEN + nm("M1.b"))
     sites = -(-need // template.site_w())
     score = place.score(placed, failing_sets(recover), node_nets(recover))
     return Plan(recover, placed, sites, sites * template.site_w(), tracks, pads,
-                {"D": setup.x_d, "Q": x_q, "GATE": x_g}, (setup.ntap, tie_r), score)
+                {"D": setup.x_d, "Q": x_q, "GATE": x_g}, (setup.ntap, tie_r), score,
+                (p_left, p_right))
 
 
 def layout(recover: int = 2) -> Canvas:
@@ -344,7 +347,7 @@ def layout(recover: int = 2) -> Canvas:
         bottom = {}
         for r in p.slot.rows:
             y0 = ys[r.kind]
-            for key, span in stack.draw_row(f, r, p.x, y0, psd=False).items():
+            for key, span in stack.draw_row(f, r, p.x, y0).items():
                 lo, hi = metal.get(key, span)
                 metal[key] = (min(lo, span[0]), max(hi, span[1]))
             for x, _ in r.gates:
@@ -396,8 +399,7 @@ def layout(recover: int = 2) -> Canvas:
         tcx = (t0 + t1) // 2
         cv.rect("Cont", tcx - a // 2, tcy - a // 2, tcx + a // 2, tcy + a // 2)
     well = ys["p"] - nm("NW.c")
-    p_right = max(p.x + r.x1 for p in pl.placed for r in p.slot.rows if r.kind == "p")
-    p_left = min(p.x + r.x0 for p in pl.placed for r in p.slot.rows if r.kind == "p")
+    p_left, p_right = pl.pmos
     if p_left - nm("NW.c") < K or p_right + nm("NW.c") > w - K:
         raise BlstashError(f"{name(recover)}: a PMOS lies less than NW.c inside the island")
     cv.rect("NWell", K, well, w - K, H - well)
@@ -414,6 +416,7 @@ def layout(recover: int = 2) -> Canvas:
 
     # pins: D left of the slots, GATE's bridge and Q in the right keep-out
     lower, upper = frames[place.LOWER], frames[place.UPPER]
+
     def bar(f, net, x, y, left):
         """The pin: a Metal1 bar as tall as a lane pad, from the pad at x away from the slots."""
         h = pad // 2

@@ -165,16 +165,13 @@ def inverter2(name: str, out: str, inp: str, wn: int, wp: int) -> Slot:
     ))
 
 
-def draw_row(frame, row: Row, x0: int, y0: int, psd: bool = True) -> dict[tuple[int, str], tuple[int, int]]:
+def draw_row(frame, row: Row, x0: int, y0: int) -> dict[tuple[int, str], tuple[int, int]]:
     """Activ from y0 (the frame's up) row.w tall, gates with their Gat.c end caps and the
-    contacts, and for a PMOS row its pSD unless psd is False. Returns {(column x, net): the
-    y range its Metal1 needs}."""
+    contacts; the cell draws pSD over its PMOS rows. Returns {(column x, net): the y range
+    its Metal1 needs}."""
     a, e = nm("Cnt.a"), nm("M1.c1")
     y1 = y0 + row.w
     frame.rect("Activ", x0 + row.x0, y0, x0 + row.x1, y1)
-    if row.kind == "p" and psd:
-        side, ends = nm("pSD.c"), max(nm("pSD.c"), nm("pSD.i"))
-        frame.rect("pSD", x0 + row.x0 - side, y0 - ends, x0 + row.x1 + side, y1 + ends)
     half, cap = nm("Gat.a") // 2, nm("Gat.c")
     for x, _ in row.gates:
         frame.rect("GatPoly", x0 + x - half, y0 - cap, x0 + x + half, y1 + cap)
