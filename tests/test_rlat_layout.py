@@ -241,3 +241,112 @@ def test_area_split_adds_up():
     assert sum(parts.values()) == rlat.plan(2).width
     assert parts["keep-out columns"] == 2 * template.keepout()
     assert all(v >= 0 for v in parts.values())
+
+
+def _labelled(ly, layer, net):
+    """The merged pieces of a layer that carry the net's text label on that layer."""
+    import klayout.db as kdb
+    top = ly.top_cell()
+    ti = ly.find_layer(*tech.layer(layer, "text"))
+    at = [s.text.trans.disp for s in top.shapes(ti).each() if s.is_text() and s.text.string == net]
+    return [p for p in _region(ly, layer).each() if any(p.inside(kdb.Point(d.x, d.y)) for d in at)]
+
+
+def _rail_nets(ly):
+    """The nets of the bottom VSS, VDDV and top VSS rails, traced through Metal1, Via1 and
+    Metal2 only."""
+    import klayout.db as kdb
+    top = ly.top_cell()
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    layers = {}
+    for name in ("Metal1", "Via1", "Metal2"):
+        index = ly.find_layer(*tech.layer(name))
+        layers[name] = l2n.make_layer(name) if index is None else l2n.make_polygon_layer(index, name)
+        l2n.connect(layers[name])
+    l2n.connect(layers["Metal1"], layers["Via1"])
+    l2n.connect(layers["Via1"], layers["Metal2"])
+    l2n.extract_netlist()
+    x = rlat.plan(2).width // 2
+    ys = (0, template.row_h(), template.cell_h())
+    return [l2n.probe_net(layers["Metal1"], kdb.Point(x, y)).cluster_id for y in ys]
+
+
+def test_vss_strap_joins_the_rails(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    straps = _labelled(ly, "Metal2", "VSS")
+    assert len(straps) == 1
+    strap = straps[0].bbox()
+    half, h = template.RAIL_W // 2, template.cell_h()
+    assert (strap.bottom, strap.top) == (-half, h + half)
+    assert strap.width() == template.via1_pad()
+    w = rlat.plan(2).width
+    rails = kdb.Region([kdb.Box(0, -half, w, half), kdb.Box(0, h - half, w, h + half)])
+    vias = _region(ly, "Via1") & kdb.Region(strap)
+    assert vias.count() == 2 and (vias - rails).is_empty()
+    assert {v.bbox().center().y for v in vias.each()} == {0, h}
+
+    bottom, vddv, top = _rail_nets(ly)
+    assert bottom == top and vddv != bottom
+
+
+def test_the_rails_are_apart_without_the_strap(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    strap = _labelled(ly, "Metal2", "VSS")[0].bbox()
+    shapes = ly.top_cell().shapes(ly.find_layer(*tech.layer("Metal2")))
+    rest = kdb.Region(shapes) - kdb.Region(strap)
+    shapes.clear()
+    shapes.insert(rest)
+    bottom, _, top = _rail_nets(ly)
+    assert bottom != top
+
+
+def test_q_keeps_its_metal2_access(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    q = _labelled(ly, "Metal1", "Q")
+    strap = _labelled(ly, "Metal2", "VSS")[0].bbox()
+    assert len(q) == 1
+    assert strap.left - q[0].bbox().right == nm("M2.b")
+    assert strap.right <= rlat.plan(2).width - nm("M2.b") // 2
+
+
+def test_lef_shows_the_strap_in_the_vss_pin(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    s = _labelled(ly, "Metal2", "VSS")[0].bbox()
+    text = (gds.parent.parent / "lef" / f"{CELL}.lef").read_text()
+    pin = text.split("  PIN VSS")[1].split("  END VSS")[0]
+    um = lambda v: f"{v / 1000:g}"
+    assert f"LAYER Metal2 ;\n        RECT {um(s.left)} {um(s.bottom)} {um(s.right)} {um(s.top)} ;" in pin
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_vss_strap_keeps_m2b_from_other_metal2(side):
+    from blstash.canvas import Canvas, grid_nm
+    x0, w, b, p = 5000, 20 * template.site_w(), nm("M2.b"), template.via1_pad()
+    for gap in (b, b - grid_nm()):
+        cv = Canvas("strap")
+        if side == "left":
+            cv.rect("Metal2", x0 - gap - 500, 1000, x0 - gap, 1300)
+        else:
+            cv.rect("Metal2", x0 + p + gap, 1000, x0 + p + gap + 500, 1300)
+        if gap == b:
+            assert rlat.vss_strap(cv, x0, w)[0] == x0
+        else:
+            with pytest.raises(BlstashError, match="within M2.b"):
+                rlat.vss_strap(cv, x0, w)
+
+
+def test_vss_strap_needs_room_at_the_side():
+    from blstash.canvas import Canvas, grid_nm
+    w = 20 * template.site_w()
+    last = w - nm("M2.b") // 2 - template.via1_pad()
+    assert rlat.vss_strap(Canvas("strap"), last, w)[2] == w - nm("M2.b") // 2
+    with pytest.raises(BlstashError, match="no room for the VSS strap"):
+        rlat.vss_strap(Canvas("strap"), last + grid_nm(), w)

@@ -336,10 +336,11 @@ def test_vddr_stripe_as_planned(gds, kit_row):
     assert stripe.is_box(), "the VDDR stripe is one rectangle"
     b = stripe.bbox()
     rail = kit_row["rail"]
-    # as wide as a rail, on the first site-column line, between the rails' inner edges
+    # as wide as a rail, on the first site-column line, M2.b inside the rails' inner edges
     assert b.width() == rail
     assert b.center().x == kit_row["site"]
-    assert (b.bottom, b.top) == (rail // 2, 2 * kit_row["row"] - rail // 2)
+    end = rail // 2 + round(rules.rule("M2.b") * 1000)
+    assert (b.bottom, b.top) == (end, 2 * kit_row["row"] - end)
 
 
 def test_metal1_rails_as_planned(gds, kit_row):

@@ -46,9 +46,12 @@ def stripe_x() -> int:
 
 
 def stripe_y() -> tuple[int, int]:
-    """The stripe stops at the rails' inner edges, so that stripes of cells stacked one
-    double row apart keep M2.b (review R2): 220 .. 7340."""
-    return RAIL_W // 2, cell_h() - RAIL_W // 2
+    """The stripe ends M2.b short of a Metal2 pad as tall as a VSS rail, the size taken for
+    the pad of a via stack from the rail up to a strap (pdngen's, under a Metal4 VSS
+    strap). Stripes of cells stacked one double row apart then keep M2.b too (review R2):
+    430 .. 7130."""
+    end = RAIL_W // 2 + nm("M2.b")
+    return end, cell_h() - end
 
 
 def keepout() -> int:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import balloon as bl
-from .. import place, rules, template
+from .. import place, rules, tech, template
 from ..canvas import Canvas, Frame, ceil_grid, nm
 from ..errors import BlstashError
 from ..leaves import stack
@@ -43,6 +43,10 @@ class Sizes:
 # the paper's lists recover at tt and ss, the TGs win their writes at ss, no node's critical
 # charge is under sg13g2_dlhq_1's, and a floating D adds under 5 nA at ss
 SIZES = Sizes()
+
+
+# the balloon and Q's buffers are on VDDR; VDDV only passes through
+LIBERTY = {"pg_types": {"VDDR": "backup_power", "VDDV": "primary_power", "VSS": "primary_ground"}}
 
 
 def name(recover: int) -> str:
@@ -131,6 +135,11 @@ def slots(recover: int, sizes: Sizes = SIZES) -> list[tuple[stack.Slot, int]]:
     out.append((stack.inverter("BUF1", "QB", f"N{b.q}", sizes.buf1_n, sizes.buf1_p), 1 - half[b.q]))
     out.append((stack.inverter2("BUF2", "Q", "QB", sizes.buf2_n, sizes.buf2_p), half[b.q]))
     return out
+
+
+def storage(recover: int) -> dict[str, bool]:
+    """Each balloon node, True where it stores D."""
+    return {f"N{k}": f for k, f in bl.balloon(recover).follows_d.items()}
 
 
 def node_nets(recover: int) -> dict[int, tuple[str, ...]]:
@@ -434,12 +443,39 @@ def layout(recover: int = 2) -> Canvas:
     g = nm("Gat.a") // 2
     cv.rect("GatPoly", x - g, y_lo, x + g, H - y_up)
     bar(upper, "GATE", x, y_up, False)
+
+    # The VSS strap joins the two VSS rails in the cell's own metal. It stands M2.b right of
+    # the pin bars, so that Metal2 can reach a Via1 anywhere on Q's bar. The left keep-out
+    # has none because a strap there would leave no room for a Via1 on D's bar.
+    bars = max(pl.pins[net] - pad // 2 + PIN_LEN for net in ("Q", "GATE"))
+    vss_strap(cv, bars + nm("M2.b"), w)
     return cv
+
+
+def vss_strap(cv: Canvas, x0: int, width: int) -> tuple[int, int, int, int]:
+    """A Metal2 VSS pin one Via1 pad wide from x0, across both VSS rails to their outer
+    edges, with a Via1 on each rail. Returns its box."""
+    import klayout.db as kdb
+    half, h, p = template.RAIL_W // 2, template.cell_h(), template.via1_pad()
+    box = (x0, -half, x0 + p, h + half)
+    # the same strap in a mirrored neighbour then keeps M2.b
+    if box[2] > width - nm("M2.b") // 2:
+        raise BlstashError(f"{cv.name}: no room for the VSS strap between x = {x0} nm and the "
+                           f"cell's side at {width} nm")
+    metal2 = kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer("Metal2"))))
+    if not (kdb.Region(kdb.Box(*box)).sized(nm("M2.b")) & metal2).is_empty():
+        raise BlstashError(f"{cv.name}: the VSS strap at x = {x0} nm lies within M2.b of other Metal2")
+    cv.pin("VSS", "Metal2", *box)
+    a, xc = nm("V1.a"), x0 + p // 2
+    for yc in (0, h):
+        cv.rect("Via1", xc - a // 2, yc - a // 2, xc + a // 2, yc + a // 2)
+    return box
 
 
 class R2:
     """bl_rlat_r2_x1 as the library lists its cells."""
     NAME = name(2)
+    LIBERTY = LIBERTY
 
     @staticmethod
     def netlist() -> Netlist:
@@ -452,3 +488,7 @@ class R2:
     @classmethod
     def sites(cls) -> int:
         return plan(2).sites
+
+    @staticmethod
+    def storage() -> dict[str, bool]:
+        return storage(2)
