@@ -163,7 +163,7 @@ def kit_run(tt, tmp_path, monkeypatch):
     def subject(name, extracted, corner):
         return fig.subject
 
-    def sweeps(subjects, corners, grid, folder, jobs, th):
+    def sweeps(subjects, corners, grid, folder, jobs, th, roles=None):
         assert [s.name for s in subjects] == [KIT_CELL] and [c.name for c in corners] == ["tt"]
         return {(KIT_CELL, "tt"): fig}, {(KIT_CELL, "tt"): [1.0]}
 

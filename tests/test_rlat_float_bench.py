@@ -101,7 +101,7 @@ def test_a_figure_printed_twice_is_an_error():
 
 def test_signoff_runs_the_deck_for_the_row():
     benches = tomllib.loads(CONFIG.read_text())["bench"]
-    assert [b["name"] for b in benches if b["deck"] == "benches/rlat_r2_float.sp"] == ["rlat_r2_float"]
+    assert [b["name"] for b in benches if b.get("deck") == "benches/rlat_r2_float.sp"] == ["rlat_r2_float"]
     rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
     assert rows["rlat_r2_float_current"]["figure"] == "rlat_r2_float.excess_na"
     assert rows["rlat_r2_float_current"]["cell"] == CELL

@@ -495,7 +495,8 @@ def test_bad_input_exits_2(monkeypatch, tmp_path, capsys, args, text, match):
 def test_jobs_0_is_the_default(monkeypatch, tmp_path, capsys):
     # -j 0 is the parser's default, so it means every core this process may use
     used = []
-    monkeypatch.setattr(engine, "upsets", lambda subject, corner, node_lists, work, jobs: used.append(jobs) or [])
+    monkeypatch.setattr(engine, "upsets",
+                        lambda subject, corner, node_lists, work, jobs, header=None: used.append(jobs) or [])
     assert _upset(monkeypatch, tmp_path, CELL, "--corner", "tt", "-j", "0", "--lists",
                   _list_file(tmp_path, "N2\n")) == 0
     assert used == [len(os.sched_getaffinity(0))]
@@ -553,7 +554,7 @@ def test_list_files_are_what_the_tool_writes(tmp_path, capsys):
 def test_qcrit_least_over_corners_in_both_orders(monkeypatch, tmp_path, capsys, order):
     by_corner = dict(zip(("tt", "ss"), order))
 
-    def found(subject, corner, work, jobs):
+    def found(subject, corner, work, jobs, header=None):
         return [Critical(net, d, by_corner[corner.name] * (1 + k / 10), by_corner[corner.name], 5)
                 for k, (net, d) in enumerate((n, d) for n in subject.nodes for d in (0, 1))]
     monkeypatch.setattr(engine, "criticals", found)

@@ -132,7 +132,7 @@ def _char(args) -> int:
 
     from . import library, schematic, views
     from .char import characterise as ch
-    from .char import liberty, spice
+    from .char import latch, liberty, spice
     from .char.engine import pool_size
 
     kit = list(args.kit or [])
@@ -147,7 +147,8 @@ def _char(args) -> int:
 
     if kit:
         subjects = [ch.kit_subject(n, extracted, corners[0]) for n in kit]
-        figures, seconds = ch.characterise(subjects, corners, grid, runs / "kit", jobs, th)
+        roles = {n: r for n in kit if (r := ch.kit_roles(n, corners[0])) is not None}
+        figures, seconds = ch.characterise(subjects, corners, grid, runs / "kit", jobs, th, roles)
         failed = False
         for (name, corner), fig in figures.items():
             errors = ch.compare(fig, fig.corner)
@@ -159,6 +160,10 @@ def _char(args) -> int:
             for e in errors:
                 r = e.relative
                 print(f"  {e.table:28s} median {np.median(r):+.1%}, from {r.min():+.1%} to {r.max():+.1%}")
+            if name in roles:
+                for what, ours, theirs in ch.constraints(fig, fig.corner):
+                    print(f"  {what:28s} ours {' '.join(f'{x * 1e12:.0f}' for x in np.ravel(ours))} ps, "
+                          f"the kit's {' '.join(f'{x * 1e12:.0f}' for x in np.ravel(theirs))} ps")
             failed |= max(m["delay"], m["slew"]) > ch.KIT_TOLERANCE
             path = out / "char" / "kit" / corner / f"{name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -168,15 +173,9 @@ def _char(args) -> int:
         return 1 if failed else 0
 
     names = sorted(library.CELLS) if args.all else args.cells
-    latches = [n for n in names if n in library.CELLS and library.CELLS[n].netlist().latch]
-    for n in latches:
-        # the characteriser measures combinational arcs only
-        print(f"{n}: a latch, not characterised (signoff/pending: blstash:liberty:{n})")
-    if latches and not args.all:
-        raise BlstashError(f"char: {', '.join(latches)}: latches are not characterised yet")
-    names = [n for n in names if n not in latches]
     pairs = [ch.own_subject(n, extracted) for n in names]
-    figures, seconds = ch.characterise([s for s, _ in pairs], corners, grid, runs, jobs, th)
+    roles = {n: r for n in names if (r := ch.own_roles(n)) is not None}
+    figures, seconds = ch.characterise([s for s, _ in pairs], corners, grid, runs, jobs, th, roles)
     extras = {s.name: e for s, e in pairs}
     for (name, corner), secs in seconds.items():
         print(f"{name} {corner}: {len(secs)} ngspice runs, {sum(secs):.1f} s, longest {max(secs):.1f} s")
@@ -198,7 +197,9 @@ def _char(args) -> int:
                 v = out / "verilog" / f"{s.name}.v"
                 v.parent.mkdir(parents=True, exist_ok=True)
                 nl = library.CELLS[s.name].netlist()
-                v.write_text(views.verilog(nl, ch.specify(lib.one("cell", s.name)), f"lib/{name}.lib"))
+                group = lib.one("cell", s.name)
+                lines = latch.specify(group, roles[s.name]) if s.name in roles else ch.specify(group)
+                v.write_text(views.verilog(nl, lines, f"lib/{name}.lib"))
                 print(f"wrote {v}")
     return 0
 
@@ -244,7 +245,7 @@ def _upset(args) -> int:
     from .char import spice
     from .char.engine import pool_size
     from .oracle import lists
-    from .upset import engine, report
+    from .upset import bench, engine, report
     from .upset import subject as su
 
     if bool(args.kit) == bool(args.cell):
@@ -253,17 +254,27 @@ def _upset(args) -> int:
         raise BlstashError("upset: give --lists FILE or --qcrit")
     if args.kit and (args.lists or args.netlist):
         raise BlstashError("upset: a kit latch takes --qcrit only, on its extracted netlist")
-    corners = spice.pick(args.corner)
+    if args.signoff and (args.kit or args.corner or args.netlist or args.out):
+        raise BlstashError("upset: --signoff takes the corner, the netlist and the folder from signoff; "
+                           "give no --kit, --corner, --netlist or --out")
     jobs = args.jobs or pool_size()
     if jobs < 1:
         raise BlstashError(f"upset: jobs={jobs}: at least 1")
+    header = None
+    netlist = Path(args.netlist) if args.netlist else None
+    out = Path(args.out or "build/")
+    if args.signoff:
+        setting = bench.setting()
+        corners, header, netlist, out = [setting.corner], setting.header, setting.netlist, setting.folder
+    else:
+        corners = spice.pick(args.corner)
     name = args.kit or args.cell
-    folder = Path(args.out) / "upset" / name
+    folder = out / "upset" / name
     extracted = Path(args.extracted)
     if args.kit:
         subject = su.kit_subject(args.kit, extracted)
     else:
-        subject = su.balloon_subject(args.cell, extracted, folder, Path(args.netlist) if args.netlist else None)
+        subject = su.balloon_subject(args.cell, extracted, folder, netlist)
     node_lists = lists.read_nets(Path(args.lists), [*subject.nodes, *subject.controls]) if args.lists else []
     print(f"{name}: netlist {report.netlist_used(subject)}")
 
@@ -276,7 +287,7 @@ def _upset(args) -> int:
         part = folder / ("qcrit" if args.qcrit else Path(args.lists).stem)
         work = part / "runs" / corner.name
         if args.qcrit:
-            found = engine.criticals(subject, corner, work, jobs)
+            found = engine.criticals(subject, corner, work, jobs, header)
             path = part / f"{corner.name}.csv"
             report.write(path, report.QCRIT_COLUMNS, report.qcrit_rows(subject, corner.name, found))
             print(f"{name} {corner.name}: critical charge of {len(subject.nodes)} nodes in both states "
@@ -291,7 +302,7 @@ def _upset(args) -> int:
                 least.append(low.charge)
                 print(f"  least: {low.net} with D = {low.d} stored, {low.charge * 1e15:.4g} fC")
         else:
-            outcomes = engine.upsets(subject, corner, node_lists, work, jobs)
+            outcomes = engine.upsets(subject, corner, node_lists, work, jobs, header)
             vdd = corner.vdd
             good = sum(o.recovered(vdd) for o in outcomes)
             bad = [o for o in outcomes if o.failure]
@@ -379,8 +390,11 @@ def main(argv: list[str] | None = None) -> int:
     u.add_argument("--corner", nargs="+", help="corners of signoff/blstash.limits.toml (default: all)")
     u.add_argument("--netlist", help="this netlist in place of the extracted one or the schematic")
     u.add_argument("--extracted", default="build/extracted", help="where `signoff extract` wrote the netlists")
-    u.add_argument("--out", default="build/", help="out/upset/CELL/LISTS/CORNER.csv, LISTS the list file's name "
-                                                   "or qcrit")
+    u.add_argument("--out", help="out/upset/CELL/LISTS/CORNER.csv, LISTS the list file's name or qcrit "
+                                 "(default: build/)")
+    u.add_argument("--signoff", action="store_true",
+                   help="as a signoff command bench: the corner, the model lines, the netlist and the folder "
+                        "(in place of --out) from SIGNOFF_*")
     u.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (default: the cores this process may use)")
     pl = sub.add_parser("place", help="search the slot order of a drawn balloon cell (out/place/CELL.order)")
     pl.add_argument("cell", help="a drawn balloon cell (bl_rlat_r2_x1)")

@@ -11,7 +11,7 @@ import numpy as np
 
 from ..errors import BlstashError, KitError
 from . import cell as cellmod
-from . import liberty
+from . import latch, liberty
 from .engine import Grid, Subject, parallel, subckt_ports
 from .measure import Thresholds
 from .spice import Corner
@@ -82,6 +82,17 @@ def own_subject(name: str, extracted: Path) -> tuple[Subject, liberty.Extra]:
     return subject.with_ports(), extra
 
 
+def own_roles(name: str) -> latch.Roles | None:
+    """A latch's pins and storage nodes, None for a cell with no state."""
+    from .. import library
+    mod = library.CELLS[name]
+    nl = mod.netlist()
+    if not nl.latch:
+        return None
+    q, gate, d = nl.latch
+    return latch.Roles(d, gate, q, mod.storage())
+
+
 def _timed(task):
     def run():
         start = time.perf_counter()
@@ -91,13 +102,20 @@ def _timed(task):
 
 
 def characterise(subjects: list[Subject], corners: list[Corner], grid: Grid, folder: Path,
-                 jobs: int, th: Thresholds) -> tuple[dict, dict]:
-    """Every sweep of every subject at every corner on one pool of `jobs` ngspice runs.
-    Returns the figures and, for each (cell, corner), the seconds of each run."""
+                 jobs: int, th: Thresholds, roles: dict | None = None) -> tuple[dict, dict]:
+    """Every sweep of every subject at every corner on one pool of `jobs` ngspice runs;
+    `roles` names the latches among them. Returns the figures and, for each (cell, corner),
+    the seconds of each run."""
+    roles = roles or {}
     keys, tasks = [], []
     for corner in corners:
         for subject in subjects:
-            for key, task in cellmod.tasks(subject, corner, grid, folder / subject.name / corner.name, th):
+            where = folder / subject.name / corner.name
+            if subject.name in roles:
+                found = latch.tasks(subject, corner, roles[subject.name], grid, where, th)
+            else:
+                found = cellmod.tasks(subject, corner, grid, where, th)
+            for key, task in found:
                 keys.append((subject.name, corner.name, key))
                 tasks.append(_timed(task))
     results = parallel(tasks, jobs)
@@ -105,7 +123,11 @@ def characterise(subjects: list[Subject], corners: list[Corner], grid: Grid, fol
     for corner in corners:
         for subject in subjects:
             mine = [(key, r) for (name, cname, key), r in zip(keys, results) if (name, cname) == (subject.name, corner.name)]
-            figures[subject.name, corner.name] = cellmod.assemble(subject, corner, grid, {k: r for k, (r, _) in mine})
+            found = {k: r for k, (r, _) in mine}
+            if subject.name in roles:
+                figures[subject.name, corner.name] = latch.assemble(subject, corner, roles[subject.name], grid, found)
+            else:
+                figures[subject.name, corner.name] = cellmod.assemble(subject, corner, grid, found)
             seconds[subject.name, corner.name] = [t for _, (_, t) in mine]
     return figures, seconds
 
@@ -124,6 +146,23 @@ def specify(cell: liberty.Group) -> list[str]:
 
 
 # the kit's cells
+
+def kit_roles(name: str, corner: Corner) -> latch.Roles | None:
+    """A kit latch's pins from its Liberty, and its storage nodes as the upset engine knows
+    them; None for a cell with no latch group."""
+    from ..upset.subject import KIT
+    _, group = liberty.read_cell(kit_lib(corner), name)
+    found = group.all("latch")
+    if not found:
+        return None
+    if name not in KIT:
+        raise BlstashError(f"{name}: a kit latch whose storage nodes are not known (src/blstash/upset/subject.py)")
+    state = found[0].args[0]
+    outputs = [p.name for p in group.all("pin") if p.attrs.get("function") == state]
+    if len(outputs) != 1:
+        raise BlstashError(f"{kit_lib(corner)}: {name} has {len(outputs)} pins whose function is {state}")
+    return latch.Roles(found[0].attrs["data_in"], found[0].attrs["enable"], outputs[0], dict(KIT[name]["nodes"]))
+
 
 def kit_subject(name: str, extracted: Path, corner: Corner) -> Subject:
     _, group = liberty.read_cell(kit_lib(corner), name)
@@ -168,10 +207,49 @@ def compare(fig: cellmod.Figures, corner: Corner) -> list[Error]:
             raise BlstashError(f"{kit_lib(corner)}: {fig.subject.name} has {len(theirs)} arcs {related} to {out}")
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             table = theirs[0].one(name)
-            if not (np.allclose(table.numbers("index_1") * NS, fig.grid.slews, rtol=1e-6, atol=0)
-                    and np.allclose(table.numbers("index_2") * PF, fig.grid.loads, rtol=1e-6, atol=0)):
+            rows, columns = _entries(table.numbers("index_1") * NS, fig.grid.slews), \
+                _entries(table.numbers("index_2") * PF, fig.grid.loads)
+            if rows is None or columns is None:
                 raise BlstashError(f"{fig.subject.name} {related}>{out} {name}: the kit's indices differ from the grid")
-            found.append(Error(f"{related}>{out} {name}", timing.worst(name), table.table() * NS))
+            kit = table.table()[np.ix_(rows, columns)] * NS
+            found.append(Error(f"{related}>{out} {name}", timing.worst(name), kit))
+    return found
+
+
+def _entries(kit: np.ndarray, ours) -> list[int] | None:
+    """Where each of our index values stands in the kit's, None if one is not there."""
+    found = []
+    for value in ours:
+        hit = np.flatnonzero(np.isclose(kit, value, rtol=1e-6, atol=0))
+        if len(hit) != 1:
+            return None
+        found.append(int(hit[0]))
+    return found
+
+
+def constraints(fig, corner: Corner) -> list[tuple[str, np.ndarray, np.ndarray]]:
+    """A latch's setup, hold and least pulse against the kit's, at our slews (s)."""
+    _, group = liberty.read_cell(kit_lib(corner), fig.subject.name)
+    r = fig.roles
+    found = []
+    for timing in group.one("pin", r.d).all("timing"):
+        kind = timing.attrs.get("timing_type", "").replace("_falling", "")
+        if kind not in ("setup", "hold"):
+            continue
+        for edge in ("rise", "fall"):
+            table = timing.one(f"{edge}_constraint")
+            rows = _entries(table.numbers("index_1") * NS, fig.slews)
+            columns = _entries(table.numbers("index_2") * NS, fig.slews)
+            if rows is None or columns is None:
+                raise BlstashError(f"{fig.subject.name} {kind} {edge}: the kit's indices differ from ours")
+            found.append((f"{kind} {edge}", getattr(fig, kind)[edge], table.table()[np.ix_(rows, columns)] * NS))
+    for timing in group.one("pin", r.gate).all("timing"):
+        if timing.attrs.get("timing_type") == "min_pulse_width":
+            table = timing.one("rise_constraint")
+            columns = _entries(table.numbers("index_1") * NS, fig.slews)
+            if columns is None:
+                raise BlstashError(f"{fig.subject.name} pulse: the kit's indices differ from ours")
+            found.append(("pulse", fig.pulse, table.table().ravel()[columns] * NS))
     return found
 
 

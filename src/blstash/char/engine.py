@@ -13,7 +13,7 @@ import numpy as np
 from ..errors import BlstashError
 from . import logic, measure
 from .measure import Thresholds
-from .spice import Corner, RunError, model_lines, run
+from .spice import SOLVER, Corner, RunError, model_lines, run
 
 # design choices: the input edge starts this long after the operating point; the output is
 # given SETTLE plus SETTLE_PER_F times its load to come within SETTLED of its rail, and a
@@ -71,8 +71,16 @@ class Grid:
         return [(i, j, s, c) for i, s in enumerate(self.slews) for j, c in enumerate(self.loads)]
 
 
-def _settle(load: float, stretch: int) -> float:
-    return (SETTLE + SETTLE_PER_F * load) * 2 ** stretch
+@dataclass(frozen=True)
+class Pace:
+    """How long a run settles and its longest time step."""
+    settle: float = SETTLE
+    settle_per_f: float = SETTLE_PER_F
+    least_step: float = LEAST_STEP
+
+
+def _settle(load: float, stretch: int, pace: Pace = Pace()) -> float:
+    return (pace.settle + pace.settle_per_f * load) * 2 ** stretch
 
 
 def _num(x: float) -> str:
@@ -96,7 +104,7 @@ def _probes(subject: Subject, moving: str) -> list[str]:
 def _deck(subject: Subject, corner: Corner, title: str, moving: str, side: dict, loaded: str | None,
           runs: list[tuple[float, float, float, float, float]]) -> str:
     """runs: (ramp, load, t1, tstop, tmax) for each point; point k writes p<k>.txt."""
-    lines = [f"* blstash char: {title}", *model_lines(corner),
+    lines = [f"* blstash char: {title}", *model_lines(corner), SOLVER,
              f".param t0={_num(START)} ramp=1e-11 t1=1e-9 cload=1e-15",
              f".include {subject.netlist.resolve()}",
              f"Xdut {' '.join(subject.ports)} {subject.name}",
@@ -139,14 +147,14 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     return {name: data[:, i] for i, name in enumerate(want)}
 
 
-def _plan(grid_points, th: Thresholds, stretch: int):
+def _plan(grid_points, th: Thresholds, stretch: int, pace: Pace = Pace()):
     runs = []
     for _, _, slew, load in grid_points:
         ramp = slew * th.ramp_per_slew()
-        settle = _settle(load, stretch)
+        settle = _settle(load, stretch, pace)
         t1 = START + ramp + settle
         tstop = t1 + ramp + settle
-        tmax = max(LEAST_STEP, DRIVE_GUESS * load / STEPS_PER_EDGE)
+        tmax = max(pace.least_step, DRIVE_GUESS * load / STEPS_PER_EDGE)
         runs.append((ramp, load, t1, tstop, tmax))
     return runs
 
@@ -195,10 +203,11 @@ class NotSettled(BlstashError):
 
 
 def sweep(subject: Subject, corner: Corner, folder: Path, moving: str, side: dict,
-          outputs: dict, loaded: str | None, points, th: Thresholds, stretch: int = 0) -> list[Edges]:
+          outputs: dict, loaded: str | None, points, th: Thresholds, stretch: int = 0,
+          pace: Pace = Pace()) -> list[Edges]:
     """One ngspice process for a whole table: every point of `points` with `moving`
     rising then falling, the other inputs held at `side`."""
-    runs = _plan(points, th, stretch)
+    runs = _plan(points, th, stretch, pace)
     title = f"{subject.name} {moving} with {logic.when(side) or 'no side inputs'}, {corner.name}"
     deck = _deck(subject, corner, title, moving, side, loaded, runs)
     files = [f"p{k}.txt" for k in range(len(runs))]
@@ -212,12 +221,13 @@ def sweep(subject: Subject, corner: Corner, folder: Path, moving: str, side: dic
 
 
 def sweep_settled(subject: Subject, corner: Corner, folder: Path, moving: str, side: dict,
-                  outputs: dict, loaded: str | None, points, th: Thresholds) -> list[Edges]:
+                  outputs: dict, loaded: str | None, points, th: Thresholds, pace: Pace = Pace()) -> list[Edges]:
     """sweep, with twice the settling time after a table whose output did not settle,
     at most RETRIES times."""
     for stretch in range(RETRIES + 1):
         try:
-            return sweep(subject, corner, folder, moving, side, outputs, loaded, points, th, stretch=stretch)
+            return sweep(subject, corner, folder, moving, side, outputs, loaded, points, th, stretch=stretch,
+                         pace=pace)
         except NotSettled as e:
             last = e
     raise BlstashError(f"{subject.name} {moving}: output did not settle after {RETRIES} longer runs ({last})")
@@ -227,7 +237,7 @@ def leakage(subject: Subject, corner: Corner, folder: Path) -> dict[str, float]:
     """Standing power (W) from every source in each input state, by DC operating point."""
     states = logic.states(subject.inputs)
     sources = [*subject.powers, *subject.inputs]
-    lines = [f"* blstash char: {subject.name} leakage in each input state, {corner.name}", *model_lines(corner),
+    lines = [f"* blstash char: {subject.name} leakage in each input state, {corner.name}", *model_lines(corner), SOLVER,
              f".include {subject.netlist.resolve()}", f"Xdut {' '.join(subject.ports)} {subject.name}",
              *[f"V{p} {p} 0 {{vdd}}" for p in subject.powers], *[f"V{g} {g} 0 0" for g in subject.grounds],
              *[f"V{p} {p} 0 0" for p in subject.inputs],

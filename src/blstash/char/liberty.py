@@ -193,9 +193,12 @@ def _row(values) -> str:
     return ", ".join(f"{v:.6g}" for v in values)
 
 
-def _table(kind: str, template: str, values: np.ndarray, scale: float, pad: str) -> list[str]:
+def _table(kind: str, template: str, values: np.ndarray, scale: float, pad: str, index=()) -> list[str]:
+    """index: the table's own index_1 (and index_2), in the library's units, where they
+    differ from its template's."""
     rows = [f'{pad}    "{_row(r / scale)}"' for r in np.atleast_2d(values)]
-    return [f"{pad}{kind} ({template}) {{", f"{pad}  values ( \\",
+    own = [f'{pad}  index_{k} ("{_row(axis)}");' for k, axis in enumerate(index, 1)]
+    return [f"{pad}{kind} ({template}) {{", *own, f"{pad}  values ( \\",
             *[r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)], f"{pad}  );", f"{pad}}}"]
 
 
@@ -231,10 +234,20 @@ def header(name: str, corner, figures: list[Figures], generator: str, th: Thresh
         "  power_lut_template (passive_energy_template) {", "    variable_1 : input_transition_time;",
         f'    index_1 ("{slews}");', "  }",
     ]
+    constrained = [f for f in figures if getattr(f, "setup", None)]
+    if constrained:
+        steps = _row(np.array(constrained[0].slews) / NS)
+        lines += ["  lu_table_template (constraint_template) {", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f'    index_1 ("{steps}");', f'    index_2 ("{steps}");',
+                  "  }",
+                  "  lu_table_template (pulse_template) {", "    variable_1 : related_pin_transition;",
+                  f'    index_1 ("{steps}");', "  }"]
     return lines
 
 
 def cell(fig: Figures, extra: Extra) -> list[str]:
+    if getattr(fig, "setup", None):
+        return latch_cell(fig, extra)
     s, grid = fig.subject, fig.grid
     leak = {w: p / PW for w, p in fig.leakage.items()}
     lines = [f"  cell ({s.name}) {{", f"    area : {extra.area:.4f};",
@@ -243,9 +256,7 @@ def cell(fig: Figures, extra: Extra) -> list[str]:
     for state in states(s.inputs):
         w = when(state)
         lines += ["    leakage_power () {", f"      value : {leak[w]:.6g};", f'      when : "{w}";', "    }"]
-    for pg in (*s.powers, *s.grounds):
-        lines += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};", f"      pg_type : {extra.pg_types[pg]};",
-                  *[f"      {k} : {v};" for k, v in extra.pg_attrs.get(pg, ())], "    }"]
+    lines += _pg_pins(fig, extra)
     for out in s.outputs:
         lines += [f"    pin ({out}) {{", "      direction : output;", f'      function : "{s.function[out]}";',
                   f"      related_power_pin : {extra.related_power};", f"      related_ground_pin : {extra.related_ground};",
@@ -270,25 +281,97 @@ def cell(fig: Figures, extra: Extra) -> list[str]:
             lines.append("      }")
         lines.append("    }")
     for pin in s.inputs:
-        c = fig.capacitance(pin)
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      related_power_pin : {extra.related_power};", f"      related_ground_pin : {extra.related_ground};",
-                  *[f"      {k} : {v};" for k, v in extra.pin_attrs.get(pin, ())],
-                  f"      max_transition : {grid.slews[-1] / NS:.6g};",
-                  f"      capacitance : {c['both'] / PF:.6g};",
-                  f"      rise_capacitance : {c['rise'] / PF:.6g};",
-                  f"      rise_capacitance_range ({c['rise_range'][0] / PF:.6g}, {c['rise_range'][1] / PF:.6g});",
-                  f"      fall_capacitance : {c['fall'] / PF:.6g};",
-                  f"      fall_capacitance_range ({c['fall_range'][0] / PF:.6g}, {c['fall_range'][1] / PF:.6g});"]
-        for (p, w), energy in fig.quiet.items():
-            if p != pin:
-                continue
-            lines += ["      internal_power () {", f'        when : "{w}";', f'        related_pg_pin : "{extra.related_power}";']
-            for edge in ("rise", "fall"):
-                lines += _table(f"{edge}_power", "passive_energy_template", np.array(energy[edge]), PJ, "        ")
-            lines.append("      }")
-        lines.append("    }")
+        lines += [*_input_head(fig, extra, pin), *_passive(fig, extra, pin), "    }"]
     lines.append("  }")
+    return lines
+
+
+def _pg_pins(fig: Figures, extra: Extra) -> list[str]:
+    lines = []
+    for pg in (*fig.subject.powers, *fig.subject.grounds):
+        lines += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};", f"      pg_type : {extra.pg_types[pg]};",
+                  *[f"      {k} : {v};" for k, v in extra.pg_attrs.get(pg, ())], "    }"]
+    return lines
+
+
+def _input_head(fig: Figures, extra: Extra, pin: str, clock: bool = False) -> list[str]:
+    c = fig.capacitance(pin)
+    return [f"    pin ({pin}) {{", *(["      clock : true;"] if clock else []), "      direction : input;",
+            f"      related_power_pin : {extra.related_power};", f"      related_ground_pin : {extra.related_ground};",
+            *[f"      {k} : {v};" for k, v in extra.pin_attrs.get(pin, ())],
+            f"      max_transition : {fig.grid.slews[-1] / NS:.6g};",
+            f"      capacitance : {c['both'] / PF:.6g};",
+            f"      rise_capacitance : {c['rise'] / PF:.6g};",
+            f"      rise_capacitance_range ({c['rise_range'][0] / PF:.6g}, {c['rise_range'][1] / PF:.6g});",
+            f"      fall_capacitance : {c['fall'] / PF:.6g};",
+            f"      fall_capacitance_range ({c['fall_range'][0] / PF:.6g}, {c['fall_range'][1] / PF:.6g});"]
+
+
+def _passive(fig: Figures, extra: Extra, pin: str, index=()) -> list[str]:
+    lines = []
+    for (p, w), energy in fig.quiet.items():
+        if p != pin:
+            continue
+        lines += ["      internal_power () {", f'        when : "{w}";', f'        related_pg_pin : "{extra.related_power}";']
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_power", "passive_energy_template", np.array(energy[edge]), PJ, "        ",
+                            index[:1])
+        lines.append("      }")
+    return lines
+
+
+def latch_cell(fig, extra: Extra) -> list[str]:
+    """A latch: Q follows D while GATE is high, with setup and hold of D against GATE falling
+    and the least GATE pulse."""
+    s, grid, r = fig.subject, fig.grid, fig.roles
+    index = (np.array(grid.slews) / NS, np.array(grid.loads) / PF)
+    leak = {w: p / PW for w, p in fig.leakage.items()}
+    lines = [f"  cell ({s.name}) {{", f"    area : {extra.area:.4f};",
+             *[f"    {k} : {v};" for k, v in extra.cell_attrs],
+             f"    cell_leakage_power : {np.mean(list(leak.values())):.6g};"]
+    for w, value in leak.items():
+        lines += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{w}";', "    }"]
+    lines += _pg_pins(fig, extra)
+    lines += [f"    pin ({r.q}) {{", "      direction : output;", '      function : "IQ";',
+              f"      related_power_pin : {extra.related_power};", f"      related_ground_pin : {extra.related_ground};",
+              f'      power_down_function : "!{extra.related_power} + {extra.related_ground}";',
+              f"      min_capacitance : {grid.loads[0] / PF:.6g};", f"      max_capacitance : {grid.loads[-1] / PF:.6g};",
+              *[f"      {k} : {v};" for k, v in extra.pin_attrs.get(r.q, ())]]
+    kinds = {r.d: ("positive_unate", "combinational"), r.gate: ("non_unate", "rising_edge")}
+    for related in (r.d, r.gate):
+        timing = fig.timings[(related, r.q)]
+        sense, kind = kinds[related]
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
+                  f"        timing_type : {kind};"]
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += _table(name, "delay_template", timing.worst(name), NS, "        ", index)
+        lines.append("      }")
+    for related in (r.d, r.gate):
+        timing = fig.timings[(related, r.q)]
+        lines += ["      internal_power () {", f'        related_pin : "{related}";',
+                  f'        related_pg_pin : "{extra.related_power}";']
+        for name in ("rise_power", "fall_power"):
+            lines += _table(name, "energy_template", timing.worst(name), PJ, "        ", index)
+        lines.append("      }")
+    lines.append("    }")
+
+    lines += _input_head(fig, extra, r.d)
+    for kind in ("setup", "hold"):
+        table = getattr(fig, kind)
+        lines += ["      timing () {", f'        related_pin : "{r.gate}";', f"        timing_type : {kind}_falling;"]
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_constraint", "constraint_template", table[edge], NS, "        ")
+        lines.append("      }")
+    lines += _passive(fig, extra, r.d, index)
+    lines.append("    }")
+
+    lines += _input_head(fig, extra, r.gate, clock=True)
+    lines += ["      timing () {", f'        related_pin : "{r.gate}";', "        timing_type : min_pulse_width;"]
+    lines += _table("rise_constraint", "pulse_template", fig.pulse, NS, "        ")
+    lines.append("      }")
+    lines += _passive(fig, extra, r.gate, index)
+    lines.append("    }")
+    lines += ["    latch (IQ, IQN) {", f'      enable : "{r.gate}";', f'      data_in : "{r.d}";', "    }", "  }"]
     return lines
 
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..char.spice import Corner, model_lines
+from ..char.spice import SOLVER, Corner, model_lines
 from .subject import Subject
 
 TAU_R = 5e-12
@@ -63,7 +63,7 @@ def deck(subject: Subject, corner: Corner, strike: Strike, d: int, d_hold: int, 
     """d: the value written; d_hold: D from D_MOVE on. Writes w.txt."""
     power, ground = subject.power, subject.ground
     sources = {power: "{vdd}", ground: "0", **{p: "{vdd}" for p in subject.others}}
-    lines = [f"* blstash upset: {title}", *(header if header is not None else model_lines(corner)),
+    lines = [f"* blstash upset: {title}", *(header if header is not None else model_lines(corner)), SOLVER,
              f".include {subject.netlist.resolve()}",
              f"Xdut {' '.join(subject.ports)} {subject.cell}"]
     lines += [f"V{p} {p} 0 {v}" for p, v in sources.items()]

@@ -1,7 +1,7 @@
 # Characterisation
 
 Every cell's Liberty comes from blstash's own ngspice runs on the netlist that
-`signoff extract` writes for it (Magic, C only; for bl_hdrsw_x2 with wire resistance), which is the netlist signoff's arcs
+`signoff extract` writes for it (Magic, C only; for bl_hdrsw_x2 and bl_rlat_r2_x1 with wire resistance), which is the netlist signoff's arcs
 check simulates again. The kit's device models are loaded the way signoff loads them
 (the corner's sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and
 cornerDIO). The corners are those of the locked specification:
@@ -88,8 +88,68 @@ hdrsw_x2 measures that current against its locked row. The switch's one table ta
 about 50 s a corner on one core, against 11 to 16 s for the iso cell's longest table
 (doc/ci-budget.md).
 
+## Latches
+
+bl_rlat_r2_x1 is characterised on the netlist `signoff extract` writes with wire
+resistance (parasitics = "rc" in signoff/blstash.toml), the one its upset benches strike.
+A time point of that netlist costs about 4 ms, so its delay and energy tables take every
+second index of the kit's 7x7 (slews 18.6, 174, 641 and 2507 ps, loads 1, 39, 108 and
+300 fF), written into each table as its own index_1 and index_2. Its Verilog specify
+delays are the entry at 174 ps and 39 fF. The Liberty states the latch group (enable
+GATE, data_in D) and Q's function IQ, as the kit's sg13g2_dlhq_1 does.
+
+| figure | how it is measured |
+|---|---|
+| D to Q | GATE held high, D rising then falling, as for a buffer (combinational, positive unate) |
+| GATE to Q | !V stored with GATE high, GATE low, D moved to V, then GATE rising (rising_edge, non unate); one table for each V |
+| passive energy | D toggled with GATE low and each value stored; GATE toggled with D equal to the stored value |
+| setup and hold | D's edge against GATE falling (below) |
+| least GATE pulse | a GATE pulse, 50% to 50%, writing V over !V; the least that writes, the greater of the two values |
+| leakage | DC operating points of the six states of D, GATE and Q, the stored state set by `.nodeset` on the balloon's nodes |
+
+Setup and hold come from one kind of run: !V stored with GATE high, D goes to V a lead
+before GATE falls (50% points, a negative lead is after). A run writes when Q and every
+balloon node end in the new state 3 ns after the last edge, and keeps when they all end
+in the old state and Q never moved half its swing on the way. The least lead that writes
+is the setup; minus the greatest lead that keeps is the hold. One search finds both, each
+to 1/256 of its bracket, by halving whichever bracket is wider: a run that writes bounds
+both from above, one that keeps bounds both from below, and one that does neither lies
+between them. A run whose bracket ends do not write or keep stops the characterisation.
+The tables hold D's two edges at the two ends of the kit's CONSTRAINT_4x4 slews (18.6 ps
+and 2.51 ns) for D and for GATE.
+
+Two things the first runs missed shaped this. The balloon can take back a write that Q
+has already shown: at ss, with D rising 197 ps before GATE fell, Q rose to 1.08 V and fell
+back to 0 as the C-elements that D had not reached pulled the TG-written nodes back, so a
+run judged on Q 1 ns after the edge passed where signoff's arcs check, judging later,
+failed. And a write goes on drawing current from VDDR for about 2 ns after Q has moved:
+with 1 ns windows the GATE to Q energy was 33.5 fJ at tt against 46.8 fJ in signoff's
+runs, so the tables whose input writes the balloon give each edge 2 ns to settle, the
+others 1 ns, and the state is set up by edges 1 ns apart.
+
+Runs: `make lib` (tt and ss, with the other cells), then `signoff run
+signoff/blstash.toml --only liberty,arcs,logic`, 2026-12-21: every item of the latch
+passes at tt and ss, among them setup, hold and pulse width (the cell works at the
+table's figure and is disturbed 30% short of it), three leakage states, pin capacitance
+and each pin's energy. On 4 cores the latch's 20 runs a corner took 431 s of ngspice at
+tt and 432 s at ss.
+
+`make compare-latch` characterises sg13g2_dlhq_1 with the same engine, on the netlist
+`signoff extract` writes for it, and compares with the kit's Liberty; the datasheet puts
+the two latches side by side. Its delay and slew tables land within a median error of
+2% of the kit's at tt and ss (1.9% and 1.8% on delays, 0.5% and 0.4% on slews), and its
+setups and holds at the fastest slews within 13 ps of the kit's at tt and 27 ps at ss.
+With D fast and GATE slow the kit's setups are 120 to 170 ps larger than ours, which
+suggests that its characteriser judges by a delay push-out where ours judges by the
+stored state. Run: `make compare-latch`, 2026-12-21.
+
+Second simulations (`tests/test_char_latch.py`, on the latch's schematic at tt): the
+setup and the hold of D rising at the fastest slews against a plain sweep of the D edge
+in 20 ps steps, judged the same way 2.5 ns after GATE falls, and the GATE to Q delay of
+one table point against a hand-written deck with `.meas`, within 3%.
+
 ## Not characterised yet
 
-Setup, hold, pulse width and the SAVE and RESTORE constraints come with the sequential
-cells; none is built yet. Liberty's ff group holds one state, so it cannot carry the
-balloon, and signoff's logic check will run those cells with SAVE and RESTORE held low.
+The SAVE and RESTORE constraints come with the retention flop, which is not built.
+Liberty's ff group holds one state, so it cannot carry the balloon, and signoff's logic
+check will run that cell with SAVE and RESTORE held low.

@@ -155,9 +155,15 @@ The CSV files are in build/upset/.
 |---|---|---|---|---|---|---|---|
 | bl_rlat_r4_x1 | the paper's eleven QNU lists | tt | 22 | 22 | 0 | 198 | `make upset` |
 | bl_rlat_r4_x1 | the paper's eleven QNU lists | ss | 22 | 22 | 0 | 198 | `make upset` |
-| bl_rlat_r2_x1 | every set of 1 and 2 nodes | tt | 72 | 72 | 0 | 648 | `make upset` |
-| bl_rlat_r2_x1 | every GATEB net, alone and with each node | tt | 54 | 54 | 0 | 486 | `make upset` |
+| bl_rlat_r2_x1 | every set of 1 and 2 nodes | tt | 72 | 72 | 0 | 648 | `make upset` (now `make upset-r2`) |
+| bl_rlat_r2_x1 | every GATEB net, alone and with each node | tt | 54 | 54 | 0 | 486 | `make upset` (now `make upset-r2`) |
 | bl_rlat_r2_x1 | every set of 1 to 3 nodes | tt | 184 | 136 | 48 | 1,656 | `make upset-oracle` |
+
+Since the latch was drawn, CI strikes its two list files on the extracted netlist instead,
+as signoff's command benches upset_r2 and upset_r2_control at tt and ss (`blstash upset
+--signoff` reads the corner, the model lines and the netlist signoff hands it);
+"Upsets on three netlists" compares that netlist with the schematic and a second
+extraction.
 
 SPICE and the oracle agree on all 184 sets and states of the 8-CE balloon ("bl_rlat_r2_x1:
 SPICE against the oracle"). The 48 that do not recover are the oracle's 24 failing 3-node
