@@ -12,12 +12,14 @@ export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 export ADDITIONAL_SITES     = bl_site
 export ADDITIONAL_LEFS      = $(PROJECT)/build/lef/bl_site.lef \
                               $(PROJECT)/build/lef/bl_iso_and_x1.lef \
-                              $(PROJECT)/build/lef/bl_hdrsw_x2.lef
+                              $(PROJECT)/build/lef/bl_hdrsw_x2.lef \
+                              $(PROJECT)/build/lef/bl_rlat_r2_x1.lef
 export ADDITIONAL_LIBS      = $(PROJECT)/build/lib/tt/blstash_tt.lib
 export ADDITIONAL_TYP_LIBS  = $(ADDITIONAL_LIBS)
 export ADDITIONAL_SLOW_LIBS = $(PROJECT)/build/lib/ss/blstash_ss.lib
 export ADDITIONAL_GDS       = $(PROJECT)/build/gds/bl_iso_and_x1.gds \
-                              $(PROJECT)/build/gds/bl_hdrsw_x2.gds
+                              $(PROJECT)/build/gds/bl_hdrsw_x2.gds \
+                              $(PROJECT)/build/gds/bl_rlat_r2_x1.gds
 
 # 10 double rows of 7.56 um; x on the 0.48 um site grid
 export DIE_AREA  = 0 0 120.96 98.28
@@ -36,5 +38,5 @@ export IR_DROP_LAYER        = Metal2
 export USE_FILL = 1
 
 # always-on nets: no port buffers, dont_touch on these ports' nets and the DAISY chain
-export BLOCK_ALWAYS_ON   = ISO SLEEP SLEEP_ACK count* sout
+export BLOCK_ALWAYS_ON   = ISO SLEEP SAVE SLEEP_ACK count* sout
 export DONT_BUFFER_PORTS = 1

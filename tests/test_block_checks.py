@@ -261,6 +261,7 @@ def test_always_on_table_names_input_pins_of_the_committed_cells():
             assert all(_pins(master)[pin]["direction"] == "INPUT" for pin in pins), master
     assert checks.ALWAYS_ON["bl_iso_and_x1"] == ("ISO",)
     assert checks.ALWAYS_ON["bl_hdrsw_x2"] == ("SLEEP",)
+    assert checks.ALWAYS_ON["bl_rlat_r2_x1"] == ("GATE",)
 
 
 def test_nets_driven_by_ports_and_a_switch_pass():
@@ -298,6 +299,53 @@ def test_driver_whose_vddr_pin_is_off_vddr_fails():
     data = _data()
     _find(data, "sw0")["pins"]["VDDR"]["net"] = "VDDV"
     assert "net ack0: driven by sw0/SLEEP_ACK (bl_hdrsw_x2)" in _problems(checks.always_on(_model(data)))
+
+
+def _with_latch(gate: str | None) -> dict:
+    """The two double rows with a bl_rlat_r2_x1 on the second, its GATE on net gate and a SAVE port."""
+    data = _data()
+    latch = _inst("lat0", "bl_rlat_r2_x1", CORE[0], CORE[1] + ROW_H,
+                  {"VDDR": "VDDR", "VDDV": "VDDV", "VSS": "VSS", "D": "a", "GATE": gate, "Q": "q"})
+    data["insts"].append(latch)
+    data["special"].append(_via(latch))
+    data["ports"].append({"name": "SAVE", "net": "SAVE", "direction": "INPUT"})
+    data["nets"] += [{"name": "SAVE", "use": "SIGNAL", "wire_um": 3}, {"name": "q", "use": "SIGNAL", "wire_um": 1}]
+    return data
+
+
+def test_latch_gate_straight_from_its_port_passes():
+    data = _with_latch("SAVE")
+    assert checks.supplies(_model(data)).passed
+    result = checks.always_on(_model(data))
+    assert result.passed and result.figure == 4      # SLEEP, ack0, ISO and SAVE
+
+
+def test_latch_gate_through_a_vddv_buffer_fails():
+    data = _with_latch("save_buffered")
+    data["insts"].append(_buffer("buf0", CORE[0], CORE[1], "SAVE", "save_buffered"))
+    problems = _problems(checks.always_on(_model(data), ["SAVE"]))
+    assert "net save_buffered: driven by buf0/X (sg13g2_buf_1), which is not on VDDR; " \
+           "sinks: lat0/GATE (bl_rlat_r2_x1)" in problems
+    assert "net SAVE:" not in problems
+
+
+def test_latch_gate_from_a_vddr_cell_passes():
+    data = _with_latch("y")
+    assert checks.always_on(_model(data)).passed
+
+
+def test_latch_gate_without_a_driver_fails():
+    data = _with_latch("SAVE")
+    data["ports"] = [p for p in data["ports"] if p["name"] != "SAVE"]
+    assert "net SAVE: no driver; sinks: lat0/GATE (bl_rlat_r2_x1)" in _problems(checks.always_on(_model(data)))
+    data = _with_latch(None)
+    assert "lat0/GATE (bl_rlat_r2_x1): always-on pin on no net" in _problems(checks.always_on(_model(data)))
+
+
+def test_latch_without_a_gate_pin_fails():
+    data = _with_latch("SAVE")
+    del _find(data, "lat0")["pins"]["GATE"]
+    assert "lat0 (bl_rlat_r2_x1): no pin GATE" in _problems(checks.always_on(_model(data)))
 
 
 def test_always_on_pin_with_no_net_fails():

@@ -15,8 +15,9 @@ from blstash.errors import BlstashError
 LEF = Path(__file__).parents[1] / "lef"
 PATTERNS = ["ISO", "SLEEP", "y"]
 
-# bad.odb differs from good.odb in three ways, one for each check: a third switch, no
-# Via2 on the iso cell, and a kit buffer between the iso cell and its output port
+# bad.odb differs from good.odb in four ways: a third switch, no Via2 on the iso cell, a
+# kit buffer between the iso cell and its output port, and another between the SAVE port
+# and the latch's GATE
 BUILD = """
 import sys
 
@@ -36,12 +37,12 @@ def database(bad):
     kit_site = next(lib.findSite("CoreSite") for lib in db.getLibs() if lib.findSite("CoreSite"))
     w, h = site.getWidth(), site.getHeight()
 
-    core = odb.Rect(20 * w, h, 100 * w, 3 * h)
-    block.setDieArea(odb.Rect(10 * w, 0, 110 * w, 4 * h))
+    core = odb.Rect(20 * w, h, 160 * w, 3 * h)
+    block.setDieArea(odb.Rect(10 * w, 0, 170 * w, 4 * h))
     block.setCoreArea(core)
     for k in range(2):
-        odb.dbRow.create(block, f"ROW_{k}", site, core.xMin(), core.yMin() + k * h, "R0", "HORIZONTAL", 80, w)
-    odb.dbRow.create(block, "ROW_KIT", kit_site, core.xMin(), core.yMin(), "R0", "HORIZONTAL", 80, w)
+        odb.dbRow.create(block, f"ROW_{k}", site, core.xMin(), core.yMin() + k * h, "R0", "HORIZONTAL", 140, w)
+    odb.dbRow.create(block, "ROW_KIT", kit_site, core.xMin(), core.yMin(), "R0", "HORIZONTAL", 140, w)
 
     nets = {}
     uses = {"VDDR": "POWER", "VDDV": "POWER", "VSS": "GROUND"}
@@ -79,11 +80,17 @@ def database(bad):
     place("buf0", "sg13g2_buf_1", core.xMin() + 70 * w, core.yMin(),
           {"VDD": "VDDV", "VSS": "VSS", "A": iso_out, "X": "y" if bad else "spare"})
     place("fill0", "sg13g2_fill_2", core.xMin() + 75 * w, core.yMin(), {})
-    for name in ("SLEEP", "ISO", "a"):
+    gate = "save_buffered" if bad else "SAVE"
+    latch = place("lat0", "bl_rlat_r2_x1", core.xMin() + 80 * w, core.yMin() + h,
+                  {**supplies, "D": "a", "GATE": gate, "Q": "q"})
+    if bad:
+        place("buf1", "sg13g2_buf_1", core.xMin() + 80 * w, core.yMin(),
+              {"VDD": "VDDV", "VSS": "VSS", "A": "SAVE", "X": gate})
+    for name in ("SLEEP", "ISO", "SAVE", "a"):
         port(name, "INPUT")
     port("y", "OUTPUT")
 
-    # VDDR strap, kit Via2 on the switches, block Via2 on the iso cell
+    # VDDR strap, kit Via2 on the switches, block Via2 on the iso cell and the latch
     metal2, metal3 = tech.findLayer("Metal2"), tech.findLayer("Metal3")
     swire = odb.dbSWire.create(net("VDDR"), "ROUTED")
     odb.dbSBox.create(swire, tech.findLayer("Metal4"), strap_x, core.yMin(), strap_x + 4 * w, core.yMax(), "STRIPE")
@@ -91,23 +98,25 @@ def database(bad):
     for inst in switches:
         stripe = inst.findITerm("VDDR").getBBox()
         odb.dbSBox.create(swire, kit_via, stripe.xCenter(), stripe.yMin() + h // 4, "STRIPE")
-    if not bad:
-        stripe = iso.findITerm("VDDR").getBBox()
-        cut = tech.findLayer("Via2")
-        enclosure = (stripe.dx() - cut.getWidth()) // 2
-        params = odb.dbViaParams()
-        params.setBottomLayer(metal2)
-        params.setCutLayer(cut)
-        params.setTopLayer(metal3)
-        params.setXCutSize(cut.getWidth())
-        params.setYCutSize(cut.getWidth())
-        params.setXCutSpacing(cut.getSpacing())
-        params.setYCutSpacing(cut.getSpacing())
-        for set_enclosure in (params.setXBottomEnclosure, params.setYBottomEnclosure,
-                              params.setXTopEnclosure, params.setYTopEnclosure):
-            set_enclosure(enclosure)
-        via = odb.dbVia.create(block, "bl_via2")
-        via.setViaParams(params)
+    stripe = iso.findITerm("VDDR").getBBox()
+    assert stripe.dx() == latch.findITerm("VDDR").getBBox().dx()
+    cut = tech.findLayer("Via2")
+    enclosure = (stripe.dx() - cut.getWidth()) // 2
+    params = odb.dbViaParams()
+    params.setBottomLayer(metal2)
+    params.setCutLayer(cut)
+    params.setTopLayer(metal3)
+    params.setXCutSize(cut.getWidth())
+    params.setYCutSize(cut.getWidth())
+    params.setXCutSpacing(cut.getSpacing())
+    params.setYCutSpacing(cut.getSpacing())
+    for set_enclosure in (params.setXBottomEnclosure, params.setYBottomEnclosure,
+                          params.setXTopEnclosure, params.setYTopEnclosure):
+        set_enclosure(enclosure)
+    via = odb.dbVia.create(block, "bl_via2")
+    via.setViaParams(params)
+    for inst in [latch] if bad else [iso, latch]:
+        stripe = inst.findITerm("VDDR").getBBox()
         odb.dbSBox.create(swire, via, stripe.xCenter(), stripe.yMin() + h // 4, "STRIPE")
 
     # a routed signal net of 20 sites
@@ -141,7 +150,7 @@ def databases(tmp_path_factory) -> Path:
     script = folder / "build.py"
     script.write_text(BUILD)
     lefs = [_kit_lef() / "sg13g2_tech.lef", _kit_lef() / "sg13g2_stdcell.lef",
-            LEF / "bl_site.lef", LEF / "bl_iso_and_x1.lef", LEF / "bl_hdrsw_x2.lef"]
+            LEF / "bl_site.lef", LEF / "bl_iso_and_x1.lef", LEF / "bl_hdrsw_x2.lef", LEF / "bl_rlat_r2_x1.lef"]
     run = subprocess.run([openroad, "-python", "-no_splash", "-exit", str(script), str(folder), *map(str, lefs)],
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -162,7 +171,8 @@ def test_model_of_a_database(good):
     tech = (_kit_lef() / "sg13g2_tech.lef").read_text()
     assert good.dbu == int(re.search(r"DATABASE\s+MICRONS\s+(\d+)", tech)[1])
     assert [r.site for r in good.rows] == ["bl_site", "bl_site", "CoreSite"]
-    assert {p.name: p.direction for p in good.ports} == {"SLEEP": "INPUT", "ISO": "INPUT", "a": "INPUT", "y": "OUTPUT"}
+    assert {p.name: p.direction for p in good.ports} == {
+        "SLEEP": "INPUT", "ISO": "INPUT", "SAVE": "INPUT", "a": "INPUT", "y": "OUTPUT"}
 
     insts = {i.name: i for i in good.insts}
     assert insts["fill0"].master_type == "CORE_SPACER" and insts["buf0"].master_type == "CORE"
@@ -171,9 +181,10 @@ def test_model_of_a_database(good):
     assert (vddr.net, vddr.direction, vddr.use) == ("VDDR", "INOUT", "POWER")
     assert insts["iso0"].pins["ISO"].direction == "INPUT" and insts["iso0"].pins["Y"].direction == "OUTPUT"
     assert checks.inside(vddr.bbox, insts["iso0"].bbox)
+    assert insts["lat0"].pins["GATE"].direction == "INPUT" and insts["lat0"].pins["GATE"].net == "SAVE"
 
     vias = [s for s in good.special if s.via]
-    assert len(vias) == 3 and all((s.net, s.layer, s.bottom, s.top) == ("VDDR", None, "Metal2", "Metal3")
+    assert len(vias) == 4 and all((s.net, s.layer, s.bottom, s.top) == ("VDDR", None, "Metal2", "Metal3")
                                   for s in vias)
     straps = [s for s in good.special if not s.via]
     assert [(s.net, s.layer) for s in straps] == [("VDDR", "Metal4")]
@@ -188,23 +199,25 @@ def test_good_database_passes(good):
     result = checks.switches(good)
     assert result.passed and result.figure == 2
     result = checks.supplies(good)
-    assert result.passed and (result.figure, result.total) == (3, 3)
+    assert result.passed and (result.figure, result.total) == (4, 4)
     result = checks.always_on(good, PATTERNS)
-    assert result.passed and result.figure == 4
+    assert result.passed and result.figure == 5
 
 
 def test_bad_database_fails(bad):
     assert "3 bl_hdrsw_x2 instances, expected 2" in checks.switches(bad).problems[0]
     assert any(p.startswith("iso0 (bl_iso_and_x1): pin VDDR at") for p in checks.supplies(bad).problems)
-    assert "net y: driven by buf0/X (sg13g2_buf_1), which is not on VDDR; sinks: port y" in \
-        checks.always_on(bad, PATTERNS).problems
+    problems = checks.always_on(bad, PATTERNS).problems
+    assert "net y: driven by buf0/X (sg13g2_buf_1), which is not on VDDR; sinks: port y" in problems
+    assert "net save_buffered: driven by buf1/X (sg13g2_buf_1), which is not on VDDR; " \
+           "sinks: lat0/GATE (bl_rlat_r2_x1)" in problems
 
 
 def test_cli_on_databases(databases, tmp_path, capsys):
     report = tmp_path / "figures.txt"
     good = databases / "good.odb"
     assert main(["block-check", str(good), "--stage", "final", "--always-on", *PATTERNS, "--report", str(report)]) == 0
-    assert "vddr_pins_reached 3 pins" in capsys.readouterr().out
+    assert "vddr_pins_reached 4 pins" in capsys.readouterr().out
     assert report.read_text().startswith(f"written by `blstash block-check --stage final` from {good}")
     assert main(["block-check", str(databases / "bad.odb"), "--stage", "pdn"]) == 1
     out = capsys.readouterr().out
@@ -275,7 +288,9 @@ def _flow_step(databases, tmp_path, before: str, step: str, after: str = "") -> 
 
 
 def test_via2_step_lands_on_each_bl_cell_but_the_switches(databases, tmp_path):
-    rc, out = _flow_step(databases, tmp_path, "", "vias.tcl", """
+    # placed, not FIRM as the database has them, so that the step's own FIRM shows
+    placed = "foreach name {iso0 lat0} { [$block findInst $name] setPlacementStatus PLACED }"
+    rc, out = _flow_step(databases, tmp_path, placed, "vias.tcl", """
 foreach swire [[$block findNet VDDR] getSWires] {
   foreach box [$swire getWires] {
     if {[$box isVia] && [$box getBlockVia] != "NULL" && [string match bl_via2_* [[$box getBlockVia] getName]]} {
@@ -283,18 +298,21 @@ foreach swire [[$block findNet VDDR] getSWires] {
     }
   }
 }
-puts "status [[$block findInst iso0] getPlacementStatus]"
+puts "status [[$block findInst iso0] getPlacementStatus] [[$block findInst lat0] getPlacementStatus]"
 """)
     assert rc == 0, out
-    assert "blstash: 1 Via2 to bl cells' VDDR stripes" in out
-    via = re.search(r"^via (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", out, re.M)
-    name, x0, y0, x1, y1 = via[1], *map(int, via.groups()[1:])
+    assert "blstash: 2 Via2 to bl cells' VDDR stripes" in out
+    found = re.findall(r"^via (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", out, re.M)
+    vias = [(name, *map(int, box)) for name, *box in found]
     model = checks.read(databases / "good.odb", tmp_path / "work")
-    iso = next(i for i in model.insts if i.name == "iso0")
-    stripe = iso.pins["VDDR"].bbox
-    assert (x0, x1) == (stripe[0], stripe[2]) and name == f"bl_via2_{x1 - x0}_{y1 - y0}"
-    assert (y0 + y1) // 2 == iso.bbox[1] + round(1.89 * model.dbu)
-    assert "status FIRM" in out
+    cells = [i for i in model.insts if i.name in ("iso0", "lat0")]
+    assert len(vias) == len(cells) == 2
+    for cell in cells:
+        stripe = cell.pins["VDDR"].bbox
+        name, x0, y0, x1, y1 = next(v for v in vias if (v[1], v[3]) == (stripe[0], stripe[2]))
+        assert name == f"bl_via2_{x1 - x0}_{y1 - y0}"
+        assert (y0 + y1) // 2 == cell.bbox[1] + round(1.89 * model.dbu)
+    assert "status FIRM FIRM" in out
 
 
 def test_via2_step_stops_on_a_cell_off_the_double_rows(databases, tmp_path):
@@ -366,6 +384,6 @@ def test_always_on_nets_are_set_dont_touch(databases, tmp_path):
 foreach net [$block getNets] { puts "touch [$net getName] [$net isDoNotTouch]" }
 """)
     assert rc == 0, out
-    assert "blstash: 3 always-on nets set dont_touch" in out
+    assert "blstash: 4 always-on nets set dont_touch" in out
     touched = set(re.findall(r"^touch (\S+) 1$", out, re.M))
-    assert touched == {"ISO", "SLEEP", "ack0"}
+    assert touched == {"ISO", "SLEEP", "SAVE", "ack0"}

@@ -21,11 +21,12 @@ STRAP_LAYER = "Metal4"
 STRIPE_LAYER = "Metal2"
 SUPPLY_PINS = {"VDDR": "VDDR", "VDDV": "VDDV", "VSS": "VSS"}
 
-# the pins that must stay driven while VDDV is off; the bl_rlat GATE, bl_rdff SAVE and
-# RESTORE and bl_rdffr RESET_B pins join when those cells are built
+# the pins that must stay driven while VDDV is off; the bl_rdff SAVE and RESTORE and
+# bl_rdffr RESET_B pins join when those cells are built
 ALWAYS_ON = {
     "bl_iso_and_x1": ("ISO",),
     "bl_hdrsw_x2": ("SLEEP",),
+    "bl_rlat_r2_x1": ("GATE",),
 }
 
 Box = tuple[int, int, int, int]

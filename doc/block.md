@@ -9,9 +9,10 @@ every output leaves through bl_iso_and_x1. `make block` builds it from the cells
 
 ## Design
 
-`block/bl_block.v` holds an 8-bit counter and an 8-bit shift register (its input is
-`din` XOR the counter's top bit). After the flow it is 16 sg13g2_dfrbpq_1, 26 kit gates
-and 5 clock buffers (sg13g2_buf_4).
+`block/bl_block.v` holds an 8-bit counter, an 8-bit shift register (its input is `din`
+XOR the counter's top bit) and four bl_rlat_r2_x1 that retain the counter's low four
+bits. After the flow its kit logic is 16 sg13g2_dfrbpq_1, 37 kit gates (one of them an
+sg13g2_buf_1 that placement added) and 5 clock buffers (sg13g2_buf_4).
 
 | port | direction | supply of its driver or load | function |
 |---|---|---|---|
@@ -19,8 +20,10 @@ and 5 clock buffers (sg13g2_buf_4).
 | rst_n | in | VDDV | asynchronous reset, active low |
 | en | in | VDDV | count and shift enable |
 | din | in | VDDV | shift register input |
+| restore | in | VDDV | while 1, a clock edge loads counter[3:0] from the latches |
 | ISO | in | VDDR | isolation: while 1, every output is held at 0 |
 | SLEEP | in | VDDR | switches off while 1 |
+| SAVE | in | VDDR | GATE of the four latches: while 1, they copy counter[3:0] |
 | SLEEP_ACK | out | VDDR | the acknowledge of the switch deepest in the chain |
 | count[7:0] | out | VDDR | the counter, through bl_iso_and_x1 |
 | sout | out | VDDR | the shift register's last bit, through bl_iso_and_x1 |
@@ -28,6 +31,19 @@ and 5 clock buffers (sg13g2_buf_4).
 
 VDDV has no pin. It is made inside by the switches and reaches every kit cell's VDD
 through the Metal1 follow-pins.
+
+## Retention latches
+
+Four bl_rlat_r2_x1 keep the counter's low four bits while VDDV is off. Each takes D from
+its counter bit and GATE straight from the always-on input port SAVE, with no buffer
+between. Q goes back into the logic, as a retention latch serves the register it shadows.
+The power controller pulses SAVE high to copy the bits before it asserts ISO and SLEEP,
+and holds SAVE low through sleep and wake. After wake and reset, a clock edge with the
+input `restore` high loads counter[3:0] from the latches. Q needs no isolation, because
+the latch drives it from VDDR. SAVE is on the always-on list and is a false path in
+`block/constraint.sdc`, so the block times neither the latches' setup and hold against
+GATE nor the paths from Q into the counter. GATE of bl_rlat_r2_x1 is one of the always-on
+pins of `blstash block-check`, so a kit buffer on SAVE fails the check after placement.
 
 ## Floorplan and supplies
 
@@ -44,7 +60,10 @@ therefore the lowest. Horizontal Metal3 straps placed every switch 0.48 um left 
 core (PDN-0179, review R12 in "Design review of the plan"). Two VDDR and two VSS straps,
 2 um wide at a pitch of 50.4 um, give 20 switches. pdngen drops a via stack from each
 VDDR strap onto the switch's Metal2 pin. Metal5 straps (2 um at 15.12 um) and TopMetal1
-straps (2.2 um at 50.4 um) carry VDDR and VSS up to the pins.
+straps (2.2 um at 50.4 um) carry VDDR and VSS up to the pins. The Metal4 VSS straps take
+VSS from the Metal1 rails through via stacks with a Metal2 pad on the rail. Every bl
+cell's Metal2 VDDR stripe ends M2.b short of a pad as tall as the rail, so a bl cell may
+sit under a VSS strap.
 
 The other bl cells take VDDR through Metal3. After switch insertion, `block/straps.tcl`
 draws a 0.44 um Metal3 VDDR strap across the core at a quarter of each double row, clear
@@ -65,12 +84,12 @@ column's last).
 
 Kit buffers sit on VDDV and lose their supply in sleep, so no kit cell may drive an
 always-on net. The flow sets `DONT_BUFFER_PORTS = 1`, and `block/always_on.tcl` marks
-dont_touch the nets of the always-on ports (ISO, SLEEP, SLEEP_ACK, count and sout) and
-every net of the switches' chain. `blstash block-check` then reads the database and fails
-unless every always-on net is driven by an input port or by an output of a VDDR cell.
-A net is always-on if it reaches an always-on pin of a bl cell (ISO of the iso cell,
-SLEEP of the switch) or an always-on port, so a kit buffer on ISO is found even where the
-port list leaves ISO out.
+dont_touch the nets of the always-on ports (ISO, SLEEP, SAVE, SLEEP_ACK, count and sout)
+and every net of the switches' chain. `blstash block-check` then reads the database and
+fails unless every always-on net is driven by an input port or by an output of a VDDR
+cell. A net is always-on if it reaches an always-on pin of a bl cell (ISO of the iso
+cell, SLEEP of the switch, GATE of the latch) or an always-on port, so a kit buffer on
+ISO or SAVE is found even where the port list leaves the port out.
 
 ## Checks in the flow
 
@@ -94,35 +113,38 @@ models and on small databases written by OpenROAD, and run the flow's own steps 
 `block_iso_buffered` lets the flow buffer its ports with ISO off the always-on list. A
 sg13g2_buf_1 then drives every iso cell's ISO, and the check after placement fails.
 
-signoff's routed check reads the final database and GDS. It confirms that both row cells
-are used as now drawn, and runs the kit's DRC deck and LVS on the whole block.
+signoff's routed check reads the final database and GDS. It confirms that every row cell
+is used as now drawn, and runs the kit's DRC deck and LVS on the whole block.
 
 ## Results
 
-From `make block` with two cores on 2026-12-20 (`build/block/report.txt`), commit
-"the routed block", and the routed item of the signoff run that followed:
+From `make block BLOCK_CORES=2` under `taskset -c 4,5` on 2026-12-21
+(`build/block/report.txt` and the flow's logs) and the `signoff run signoff/blstash.toml
+--only routed` that followed (every item passes), with the latches in `block/`, the VDDR
+stripe ending M2.b short of the rails' via pads, the latch's VSS strap, and the Liberty
+`make lib` wrote for every cell, the latch's among them.
 
 | figure | value |
 |---|---|
 | die area | 11,887.95 um2 |
 | core area | 7,620.48 um2 |
-| cell area, fill and decaps left out | 3,260.48 um2 |
-| utilisation | 42.79% |
-| cells | 76: 20 bl_hdrsw_x2, 9 bl_iso_and_x1, 47 kit cells |
+| cell area, fill and decaps left out | 4,145.90 um2 |
+| utilisation | 54.40% |
+| cells | 91: 20 bl_hdrsw_x2, 9 bl_iso_and_x1, 4 bl_rlat_r2_x1, 58 kit cells |
 | switches inserted | 20 (2 straps x 10 double rows) |
-| VDDR pins reached by a via | 29 of 29 |
-| always-on nets checked | 30 |
-| signal and clock wire length | 2,145 um |
-| detailed route | 0 violations after four iterations (24, 9, 7, 0) |
-| pin access | every one of 286 pins |
+| VDDR pins reached by a via | 33 of 33 |
+| always-on nets checked | 31 |
+| signal and clock wire length | 2,659 um |
+| detailed route | 0 violations after four iterations (32, 5, 4, 0) |
+| pin access | every one of 391 pins of the 70 unique instances |
 | routed: DRC (kit deck) | no violation |
-| routed: LVS | 1,700 devices match |
-| `make block` on two cores | 157 and 131 s, in the two timed CI runs of "CI budget" |
+| routed: LVS | 1,850 devices match |
+| `make block` and routed on two cores | 233 s, of which routed 32 s |
 
-The switches are 1,597 um2 of the cell area, and the iso cells 457 um2. Twenty switches
-in parallel are 3.2 ohm at tt (63.6 ohm each, from the datasheet), far less than this
-block's logic needs. The count is set by the strap pitch, chosen so that each half of the
-core has its own VDDR and VSS strap.
+The switches are 1,597 um2 of the cell area, the latches 784 um2 and the iso cells
+457 um2. Twenty switches in parallel are 3.2 ohm at tt (63.6 ohm each, from the
+datasheet), far less than this block's logic needs. The count is set by the strap pitch,
+chosen so that each half of the core has its own VDDR and VSS strap.
 
 Each signal pin of the row cells offers Metal1 at least one Metal2 pitch (0.48 um in the
 kit's technology LEF) plus 0.10 um wide, so that a Metal2 track crosses it with room for
