@@ -7,11 +7,16 @@
 #   make build           cells, then lib
 #   make compare         characterise the kit's sg13g2_and2_1 the same way and compare its
 #                        tables with the kit's Liberty (median error of delays and slews)
+#   make compare-latch   characterise the kit's sg13g2_dlhq_1 the same way, for the latch's
+#                        datasheet (build/char/kit/CORNER/sg13g2_dlhq_1.lib); not in CI
 #   make oracle          prove each balloon's claims (recover 2, 3 and 4; RECOVER=4 for one)
 #                        by explicit search and z3: build/oracle/balloon_rN.json
 #   make upset           the upset engine's CI runs: the paper's lists on bl_rlat_r4_x1 at tt
-#                        and ss, every 1- and 2-node list and every control list of
-#                        bl_rlat_r2_x1 at tt (build/upset/CELL/LISTS/CORNER.csv)
+#                        and ss (build/upset/CELL/LISTS/CORNER.csv); bl_rlat_r2_x1's lists run
+#                        as signoff's benches upset_r2 and upset_r2_control
+#   make upset-r2        every 1- and 2-node list and every control list of bl_rlat_r2_x1 on
+#                        build/extracted's netlist, else its schematic (R2_NETLIST=... names
+#                        another), at tt and ss; not in CI
 #   make upset-oracle    every 1- to 3-node set of the 8-CE balloon at tt, beside the
 #                        oracle's verdicts (doc/upset_oracle_r2.md); not in CI
 #   make qcrit           critical charges of every balloon node and of sg13g2_dlhq_1's
@@ -44,7 +49,7 @@ CONFIG  := signoff/blstash.toml
 UV_PIN      := uv==0.9.30
 IHP_GF      := ihp-gdsfactory==2.0.1
 
-.PHONY: setup lock cells lib build compare oracle place upset upset-paper upset-oracle qcrit upset-full sizing block block-finish views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock cells lib build compare compare-latch oracle place upset upset-paper upset-r2 upset-oracle qcrit upset-full sizing block block-finish views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -80,6 +85,12 @@ compare: setup
 	signoff extract $(CONFIG) $(KIT_CELL)
 	$(VENV)/bin/blstash char --kit $(KIT_CELL) --out build/
 
+# the kit's latch by the same engine, for bl_rlat_r2_x1's datasheet; not in CI
+KIT_LATCH := sg13g2_dlhq_1
+compare-latch: setup
+	signoff extract $(CONFIG) $(KIT_LATCH)
+	$(VENV)/bin/blstash char --kit $(KIT_LATCH) --out build/
+
 # the balloons `make oracle` proves; the paper's QNU lists go with recover 4
 RECOVER ?= 2 3 4
 PAPER_LISTS := tests/cases/r4_paper_qnu.txt
@@ -100,8 +111,12 @@ upset-paper: setup
 	$(BLSTASH) upset bl_rlat_r4_x1 --corner $(UPSET_CORNERS) --lists $(PAPER_LISTS)
 
 upset: upset-paper
-	$(BLSTASH) upset bl_rlat_r2_x1 --corner tt --lists $(R2_LISTS)
-	$(BLSTASH) upset bl_rlat_r2_x1 --corner tt --lists $(R2_CONTROL)
+
+# signoff's benches strike the same lists on the extracted netlist in CI
+R2_NETLIST ?=
+upset-r2: setup
+	$(BLSTASH) upset bl_rlat_r2_x1 --corner $(UPSET_CORNERS) --lists $(R2_LISTS) $(if $(R2_NETLIST),--netlist $(R2_NETLIST))
+	$(BLSTASH) upset bl_rlat_r2_x1 --corner $(UPSET_CORNERS) --lists $(R2_CONTROL) $(if $(R2_NETLIST),--netlist $(R2_NETLIST))
 
 upset-oracle: setup
 	$(BLSTASH) upset bl_rlat_r2_x1 --corner tt --lists tests/cases/r2_sets3.txt
@@ -130,7 +145,7 @@ BLOCK_CORES ?= $(shell nproc)
 ORFS       := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
               WORK_HOME=$(CURDIR)/build/block/work NUM_CORES=$(BLOCK_CORES)
 BLOCK_RUN  := build/block/work/results/ihp-sg13g2/bl_block/base
-BLOCK_CELLS := build/lef/bl_site.lef $(foreach c,bl_iso_and_x1 bl_hdrsw_x2,build/lef/$(c).lef build/gds/$(c).gds) \
+BLOCK_CELLS := build/lef/bl_site.lef $(foreach c,bl_iso_and_x1 bl_hdrsw_x2 bl_rlat_r2_x1,build/lef/$(c).lef build/gds/$(c).gds) \
               build/lib/tt/blstash_tt.lib build/lib/ss/blstash_ss.lib
 BLOCK_TO   ?= finish
 block_check = set -f; $(VENV)/bin/blstash block-check $(1) --switch $$($(ORFS) -s print-BLOCK_SWITCH | sed 's/^[^:]*: *//') \
@@ -199,6 +214,31 @@ check: setup
 
 signoff:
 	signoff run $(CONFIG)
+
+# a second extraction of the latch by KLayout-PEX (build/pex2), and the upset study on three
+# netlists of the cell: its schematic, signoff's Magic extraction and KLayout-PEX's
+# (doc/upset_extraction.md); not in CI
+.PHONY: pex2 upset-extractions
+PEX2_CELL := bl_rlat_r2_x1
+STUDY := build/upset/extraction
+STUDY_CORNERS ?= tt ss
+STUDY_LISTS := tests/cases/r2_lists.txt
+study = $(VENV)/bin/blstash upset $(PEX2_CELL) --corner $(STUDY_CORNERS) --out $(STUDY)/$(1) $(2) --lists $(STUDY_LISTS) \
+        && $(VENV)/bin/blstash upset $(PEX2_CELL) --corner $(STUDY_CORNERS) --out $(STUDY)/$(1) $(2) --qcrit
+
+pex2: setup
+	$(PY) tools/pex2.py extract $(PEX2_CELL) --gds build/gds/$(PEX2_CELL).gds --out build/pex2
+
+upset-extractions: pex2
+	signoff extract $(CONFIG) $(PEX2_CELL)
+	$(PY) tools/pex2.py match $(PEX2_CELL) build/extracted/$(PEX2_CELL).spice
+	# the schematic: an --extracted folder that holds no netlist of the cell
+	$(call study,schematic,--extracted $(STUDY)/schematic)
+	$(call study,magic,--extracted build/extracted)
+	$(call study,kpex,--netlist build/pex2/$(PEX2_CELL).spice)
+	$(PY) tools/upset_table.py extraction doc/upset_extraction.md $(notdir $(STUDY_LISTS:.txt=)) \
+	  schematic=$(STUDY)/schematic/upset/$(PEX2_CELL) Magic=$(STUDY)/magic/upset/$(PEX2_CELL) \
+	  KLayout-PEX=$(STUDY)/kpex/upset/$(PEX2_CELL)
 
 clean:
 	rm -rf build
