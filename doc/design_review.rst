@@ -38,7 +38,8 @@ Findings of the plan's reviews
      - VDDR Metal2 stripe ran to the cell edges
      - Cells stacked one double row apart put stripes 0.04 um apart, under M2.b.
      - serious
-     - The stripe runs from y = 0.22 to 7.34 um, the rails' inner edges.
+     - The stripe ends M2.b past each rail's edge, 0.43 to 7.13 um, which also keeps it
+       clear of a rail via stack's pad (L11).
      - ``tests/test_views.py::test_vddr_stripe_as_planned`` on the built cell, against the
        rail width read from the kit's sg13g2_fill_1. Abutment in the signoff run, which
        places each cell above and below itself.
@@ -171,8 +172,11 @@ Findings of the plan's reviews
      - "bl_rlat_r2_x1: SPICE against the oracle" (``make upset-oracle``): 184 of 184 sets
        and states agree, the 48 failing ones caught at 50 and 200 fC.
        ``tests/test_upset.py`` (a rung under the crossing charge is not counted, a counted
-       rung that does not recover fails the list). The offset-3 fault on the drawn latch
-       comes with ``blstash:spec:rlat_r2_upsets_recovered``.
+       rung that does not recover fails the list). The fault ``rlat_r2_offset3`` in the
+       signoff run: the 8-CE balloon rewired to offset 3 in schematic and layout, where the
+       oracle fails four node pairs in both states, fails ``rlat_r2_upsets_recovered`` on
+       the extracted netlist (31 of 72 at tt and ss in a run of the fault alone, before
+       the VSS strap).
    * - R18
      - One strike on a shared GATEB writes the balloon
      - A GATEB shared by every TG, struck once with D opposite the stored value, opens
@@ -182,9 +186,10 @@ Findings of the plan's reviews
        one node. Control nets are struck like balloon nodes, alone and with each balloon
        node, with D opposite the stored value.
      - ``tests/test_upset.py`` (each TG's PMOS gate is its own GATEB, driven by one
-       inverter). ``make upset`` in CI strikes ``tests/cases/r2_control_lists.txt`` (27
-       lists, 54 runs) on the 8-CE schematic at tt. The locked rows on the drawn latch:
-       ``blstash:spec:rlat_r2_control_unrecovered``, ``blstash:spec:rlat_r2_control_runs``.
+       inverter). The signoff run strikes ``tests/cases/r2_control_lists.txt`` (27
+       lists, 54 runs a corner) on the drawn latch's extracted netlist at tt and ss, the
+       bench upset_r2_control for the locked rows ``rlat_r2_control_unrecovered`` and
+       ``rlat_r2_control_runs``.
        The drawn latch gives each TG its own GATEB inverter, and R(S) counts that
        inverter's drains as the node's (``blstash spacing``, ``tests/test_spacing.py``).
    * - R19
@@ -534,6 +539,59 @@ Findings on the drawn latch
        Verilog model holds Q while GATE = 0.
      - ``tests/test_rlat_layout.py`` (iverilog: Q holds 1 after GATE falls and D
        drops); logic in the signoff run.
+   * - L8
+     - The latch's top VSS rail reached its VSS pin only through the substrate
+     - On the RC netlist of ``signoff extract`` every NMOS source on the top rail sat
+       4.6 kohm from the pin (the bottom rail's 18 ohm). A 200 fC strike on an upper node
+       pulled that rail to -2 V, GATEB fell and the TGs opened: 26 of 72 one- and two-node
+       lists did not recover at tt, 29 at ss, and 29 and 34 of the 54 control lists.
+     - serious
+     - A Metal2 VSS strap with a Via1 on each rail, in the right keep-out column, joins
+       the rails inside the cell; the largest resistance from the pin to an NMOS source is
+       now 42 ohm, and the setup, hold and least pulse fell by about half.
+     - ``tests/test_rlat_layout.py`` (the strap on the built GDS, the rails one net
+       through the cell's metal and two nets without the strap, M2.b to Q's bar);
+       ``rlat_r2_upsets_recovered`` and the two control rows in the signoff run.
+   * - L9
+     - The balloon can take back a write that Q has already shown
+     - At ss, with D rising 197 ps before GATE fell, Q rose to 1.08 V and fell back to 0
+       as the C-elements D had not reached pulled the written nodes back; a setup judged on
+       Q 1 ns after the edge (176 ps) failed signoff's arcs check.
+     - serious
+     - A setup run writes only when Q and every balloon node end in the new state 3 ns
+       after the last edge; a hold run keeps only when they all end in the old state and
+       Q never moved half its swing.
+     - setup and hold items of arcs in the signoff run (works at the table, disturbed 30%
+       short of it, tt and ss); ``tests/test_char_latch.py`` (the window search with
+       made-up verdicts, both edges, and the plain sweep of the D edge).
+   * - L10
+     - A write draws current for about 2 ns after Q moves
+     - GATE to Q energy with 1 ns windows was 33.5 fJ at tt against 46.8 fJ in signoff's
+       runs, outside its factor of 1.35.
+     - medium
+     - Tables whose input writes the balloon give each edge 2 ns to settle, the others
+       1 ns, with 1 ns between the edges that set the state up.
+     - energy items of arcs in the signoff run.
+   * - L11
+     - The VDDR stripe ended 0.075 um from a rail via stack's Metal2 pad
+     - With the latches in the block, iso_sout landed under a Metal4 VSS strap, and
+       pdngen's Metal1 to Metal4 stack on the rail put a Metal2 pad beside the stripe's
+       end: two M2.b markers in the routed GDS.
+     - serious
+     - The stripe ends M2.b past a pad as tall as the rail (0.43 to 7.13 um).
+     - ``tests/test_stripe.py`` (every built cell against a rail-sized pad on both
+       rails; a made-up stripe at exactly M2.b passes and 1 nm nearer fails; a strap with
+       Via1s onto the rails is the rail's own); drc of routed in the signoff run.
+   * - L12
+     - The latch's setup grows with D's slew to about a nanosecond
+     - At the slowest D slew (2.51 ns) the setup of D rising is 0.76 ns at tt, and of D
+       falling with both slews slow 1.50 ns, against sg13g2_dlhq_1's 0.39 and -0.03 ns from
+       the same engine: D writes the TG nodes, and the rest of the balloon follows only
+       once D is near its rail.
+     - medium
+     - None in the cell: the Liberty states it, and STA holds designs to it. The reference
+       paper warns that its latch's setup is long.
+     - Setup tables in lib/; the datasheet's comparison with sg13g2_dlhq_1.
 
 Findings on the routed block
 ----------------------------
@@ -640,5 +698,5 @@ Findings on the upset engine
      - medium
      - None in the balloon: the sizing writes with a 1 ns pulse, and the least GATE pulse
        width of each drawn latch is a characterised figure.
-     - "Balloon sizing" (the write column at ss). The least pulse width on the drawn latch
-       comes with its characterisation (``brief:cell:bl_rlat_r2_x1``).
+     - "Balloon sizing" (the write column at ss). The least GATE pulse of the drawn 8-CE
+       latch is in its Liberty and passes the pulse items of arcs in the signoff run.

@@ -29,16 +29,19 @@ The balloon's topology for recover 2, 3 and 4 exists, with its oracle: a switch-
 model decided by explicit search and by z3, which proves that every upset of up to
 `recover` nodes recovers in both stored states and every write completes, and lists the
 failing sets that placement must spread (doc/oracle.md). bl_rlat_r2_x1 is drawn, with its
-slots placed to spread those sets (doc/spacing.md); it is not characterised yet, so lib/
-has no entry for it. bl_rlat_r4_x1 (24 CEs) has a netlist description, and the upset
-engine strikes the schematics of both in SPICE (doc/upset.md): node lists on a ladder of
-charges, with the oracle's verdict beside SPICE's, and each node's critical charge beside
-sg13g2_dlhq_1's.
+slots placed to spread those sets (doc/spacing.md), and characterised: its Liberty has
+the latch group, setup and hold against GATE falling and the least GATE pulse, and
+doc/datasheet.md sets it beside sg13g2_dlhq_1. bl_rlat_r4_x1 (24 CEs) has a netlist
+description. The upset engine strikes both in SPICE (doc/upset.md): node lists on a ladder
+of charges, with the oracle's verdict beside SPICE's, and each node's critical charge
+beside sg13g2_dlhq_1's; signoff's benches upset_r2 and upset_r2_control run it on the
+drawn latch's extracted netlist, and doc/upset_extraction.md compares that netlist with a
+second extraction by KLayout-PEX.
 A routed block (`block/`, doc/block.md) puts both cells into a design made by the kit's
-flow: kit logic on VDDV, 20 bl_hdrsw_x2 that pdngen inserts, and bl_iso_and_x1 on every
-output. Everything else of the plan (switches of drive 1 and 4, the drawn retention latches and
-flip-flops, the latch's characterisation) is listed in `signoff/pending` with the reason it
-is open.
+flow: kit logic on VDDV, 20 bl_hdrsw_x2 that pdngen inserts, bl_iso_and_x1 on every
+output, and four bl_rlat_r2_x1 whose GATE comes from an always-on port. Everything else of
+the plan (switches of drive 1 and 4, the latches of recover 3 and 4, the flip-flops) is
+listed in `signoff/pending` with the reason it is open.
 
 ## Set-up
 
@@ -58,8 +61,9 @@ sign-off run):
     make setup && make check
 
 `make setup` makes `.venv` (Python 3.12) and installs, with uv, gdsfactory 9.51.0 and the
-packages blstash imports (numpy, networkx, z3-solver, pytest), pinned with everything
-they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its dependencies.
+packages blstash imports (numpy, networkx, z3-solver, pytest), and klayout-pex 0.6.12 for
+the second extraction of `make pex2`, pinned with everything they pull in by
+`requirements.lock`, then ihp-gdsfactory 2.0.1 without its dependencies.
 
 ## Use
 
@@ -72,9 +76,10 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
                                                   # failing set on build/gds, and the placement
     blstash build --all && make drc lvs pex       # every cell, then signoff's drawn checks
     blstash char --all                            # Liberty at every corner into build/lib/, Verilog
-                                                  # specify; the latch is left out (pending)
+                                                  # specify
     blstash char bl_iso_and_x1 --corner tt        # one cell, one corner, into build/char/lib/
     blstash char --kit sg13g2_and2_1              # a kit cell, compared with the kit's Liberty
+    make compare-latch                            # the same for sg13g2_dlhq_1, the kit's latch
     blstash oracle --recover 4                    # the balloon's claims, both methods; exit 1 if one fails
     blstash oracle bl_rlat_r2_x1 --lists FILE     # a cell's balloon, each listed set in both states;
                                                   # build/oracle/CELL.json holds the failing sets
@@ -87,8 +92,9 @@ they pull in by `requirements.lock`, then ihp-gdsfactory 2.0.1 without its depen
     blstash upset bl_rlat_r4_x1 --corner ss --lists tests/cases/r4_paper_qnu.txt
     blstash upset bl_rlat_r4_x1 --qcrit           # each node's critical charge, both states
     blstash upset --kit sg13g2_dlhq_1 --qcrit     # the kit latch's storage nodes, extracted
-    make upset                                    # CI's upset runs; upset-oracle, qcrit,
-                                                  # upset-full and sizing are longer studies
+    make upset                                    # CI's upset runs; upset-r2, upset-oracle, qcrit,
+                                                  # upset-full, upset-extractions and sizing are
+                                                  # longer studies
     blstash rules                                 # the kit rule values the generator draws with
     blstash rules --probe                         # the kit's DRC deck confirms each of them
     python -c "import blstash; c = blstash.iso_cell('and'); c.write_gds('iso.gds')"

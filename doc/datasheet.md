@@ -180,9 +180,9 @@ switch's SLEEP":
 
 A D latch on the always-on supply VDDR, transparent while GATE = 1, whose storage is the
 8-CE balloon of "The balloon" (recover 2): every upset of one or two of its eight nodes
-recovers by itself. D may float while GATE = 0, and GATE is an always-on input. The cell is
-drawn and passes signoff's drc, abutment, lvs, pex, lef and original; its Liberty and timing
-arcs come with its characterisation (signoff/pending).
+recovers by itself. D may float while GATE = 0, and GATE is an always-on input. The cell
+passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and its
+upset rows on the extracted netlist.
 
 | pin | direction | function |
 |---|---|---|
@@ -206,7 +206,9 @@ inverters and Q's first stage above. Every gate runs on as a GatPoly lane under 
 rail into the other half, where no device stands at its x, and meets its net's Metal2
 track there; five tracks a half hold every net. The order of the slots is placement's
 ("Critical radius", section "Placement"), and every PMOS sits in one VDDR island with an
-ntap at each end.
+ntap at each end. A Metal2 strap in the right keep-out column, with a Via1 on each rail,
+joins the two VSS rails inside the cell, so that the upper half's sources do not reach
+VSS through the substrate alone.
 
 | figure | tt | ss | sg13g2_dlhq_1 |
 |---|---|---|---|
@@ -248,3 +250,51 @@ Runs, all on 2026-12-20:
 | float figures | `signoff run signoff/blstash.toml --only spec`, bench rlat_r2_float at tt and ss |
 | area split | `.venv/bin/python tools/rlat_area.py` |
 | sg13g2_dlhq_1 | the kit's LEF (SIZE) and its cell netlist (18 devices) |
+
+### Timing, power and upsets beside sg13g2_dlhq_1
+
+Both latches are characterised by the same engine on the netlists `signoff extract`
+writes (the latch's with wire resistance), into the latch's 4x4 tables
+("Characterisation", section "Latches"). Delays are at 174 ps input slew and 39 fF, setup,
+hold and pulse at the fastest slews (18.6 ps).
+
+| figure | bl_rlat_r2_x1 tt | sg13g2_dlhq_1 tt | bl_rlat_r2_x1 ss | sg13g2_dlhq_1 ss |
+|---|---|---|---|---|
+| area (um2) | 195.96 | 30.84 | 195.96 | 30.84 |
+| D to Q, Q rise (ps) | 334.0 | 339.9 | 500.5 | 515.2 |
+| D to Q, Q fall (ps) | 305.4 | 295.7 | 456.3 | 455.8 |
+| GATE to Q, Q rise (ps) | 418.9 | 326.4 | 634.7 | 491.2 |
+| GATE to Q, Q fall (ps) | 335.1 | 321.3 | 506.7 | 493.3 |
+| setup, D rise (ps) | 69.5 | 94.0 | 114.5 | 147.2 |
+| setup, D fall (ps) | 85.9 | 32.7 | 134.9 | 49.1 |
+| hold, D rise (ps) | -40.9 | -89.9 | -73.6 | -143.1 |
+| hold, D fall (ps) | -65.4 | -28.6 | -102.2 | -45.0 |
+| least GATE pulse (ps) | 121.1 | 82.8 | 194.3 | 127.4 |
+| D capacitance (fF) | 15.21 | 2.79 | 15.10 | 2.62 |
+| GATE capacitance (fF) | 26.63 | 2.95 | 26.34 | 2.84 |
+| leakage, mean of six states (pW) | 421.7 | 334.2 | 1589 | 1679 |
+
+The latch passes D to Q as fast as the kit's, because D writes the TG nodes and Q comes
+from N1, one of them. GATE to Q rising is 28% slower: GATE must turn on the TGs through
+the GATEB inverters and release the gated C-elements. Setup of D falling and the least
+pulse are larger because a write is only kept once every C-element has followed. D's
+capacitance while GATE = 1 includes the three TGs and the balloon nodes behind them
+(7 fF with GATE low, 31 fF while transparent, in signoff's runs), and GATE drives three
+GATEB inverters, the gated C-elements' clock pairs and the TGs. At the slowest D slew the
+setup grows to 0.76 ns at tt (sg13g2_dlhq_1: 0.39 ns); the tables hold it.
+
+The least critical charge of a balloon node, on the same extracted netlist at tt, is in
+"bl_rlat_r2_x1 on three netlists" (`make upset-extractions`); sg13g2_dlhq_1's least is 7.273 fC
+(qint with 1 stored, "Critical charges"). Every 1- and 2-node upset of the balloon
+recovers on the extracted netlist at tt and ss (rlat_r2_upsets_recovered), and so does
+every GATEB strike alone and with each node (rlat_r2_control_unrecovered);
+sg13g2_dlhq_1 stores in one loop of two nodes and has no such recovery.
+
+Runs, all on 2026-12-21:
+
+| figures | run |
+|---|---|
+| bl_rlat_r2_x1 | `make lib`, the entries of lib/blstash_tt.lib and lib/blstash_ss.lib, read by `.venv/bin/python tools/latch_compare.py` |
+| sg13g2_dlhq_1 | `make compare-latch`, build/char/kit/CORNER/sg13g2_dlhq_1.lib, read by the same tool |
+| D capacitance while transparent and while held | `signoff run signoff/blstash.toml --only liberty,arcs,logic`, items capacitance/D |
+| upset rows | `signoff run signoff/blstash.toml`, benches upset_r2 and upset_r2_control |

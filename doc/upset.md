@@ -162,7 +162,7 @@ The CSV files are in build/upset/.
 Since the latch was drawn, CI strikes its two list files on the extracted netlist instead,
 as signoff's command benches upset_r2 and upset_r2_control at tt and ss (`blstash upset
 --signoff` reads the corner, the model lines and the netlist signoff hands it);
-"Upsets on three netlists" compares that netlist with the schematic and a second
+"bl_rlat_r2_x1 on three netlists" compares that netlist with the schematic and a second
 extraction.
 
 SPICE and the oracle agree on all 184 sets and states of the 8-CE balloon ("bl_rlat_r2_x1:
