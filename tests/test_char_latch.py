@@ -280,7 +280,7 @@ def test_gate_to_q_against_a_hand_written_deck(tt, schematic, tmp_path):
 
     ramp = slew * TH.ramp_per_slew()
     deck = "\n".join([
-        "* GATE to Q by hand: 0 stored, D to 1 with GATE low, then GATE rises",
+        "* GATE to Q: 0 stored, D to 1 with GATE low, then GATE rises",
         *spice.model_lines(tt),
         f".include {SCHEMATIC}",
         "Xdut D GATE Q VDDR VDDV VSS bl_rlat_r2_x1",

@@ -1,9 +1,10 @@
-import csv
 import subprocess
 import sys
 from pathlib import Path
 
 from blstash.upset.report import COLUMNS, QCRIT_COLUMNS
+
+import csvfiles
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "upset_table.py"
@@ -38,15 +39,6 @@ RUNS = {
 }
 
 
-def _write(path: Path, columns, rows) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as f:
-        out = csv.DictWriter(f, columns, restval="")
-        out.writeheader()
-        out.writerows(rows)
-    return path
-
-
 def _run(tmp_path, name, corners=("tt",), qcrit_corners=None, check="ok", reverse=False, lists=("N1", "N1 N2")):
     text, verdicts, charges = RUNS[name]
     netlist = tmp_path / f"{name}.spice"
@@ -58,13 +50,13 @@ def _run(tmp_path, name, corners=("tt",), qcrit_corners=None, check="ok", revers
                      charge_fc="9", together_ps="40", recovered="yes", oracle="recovered",
                      list_recovered=verdicts.get((nodes, d), "yes"), check=check)
                 for nodes in lists for d in (0, 1) for rung in ("crossing", "50 fC", "200 fC")]
-        _write(folder / "r2_lists" / f"{corner}.csv", COLUMNS, rows)
+        csvfiles.write(folder / "r2_lists" / f"{corner}.csv", COLUMNS, rows)
     for corner in qcrit_corners or corners:
         rows = [dict(cell=CELL, corner=corner, netlist=f"{source} {netlist}", node=node, stored_d=d,
                      node_value=d if node == "N1" else 1 - d, qcrit_fc=f"{q:g}", below_fc=f"{q * 0.99:g}", runs=8,
                      check="ok")
                 for (node, d), q in zip((("N1", 0), ("N1", 1), ("N2", 0), ("N2", 1)), charges)]
-        _write(folder / "qcrit" / f"{corner}.csv", QCRIT_COLUMNS, rows[::-1] if reverse else rows)
+        csvfiles.write(folder / "qcrit" / f"{corner}.csv", QCRIT_COLUMNS, rows[::-1] if reverse else rows)
     return f"{name}={folder}"
 
 

@@ -10,7 +10,7 @@ from blstash.cells import rlat
 from blstash.char import spice
 from blstash.cli import main
 from blstash.errors import BlstashError
-from blstash.upset import bench, report
+from blstash.upset import bench, deck, report
 
 ROOT = Path(__file__).parent.parent
 CELL = "bl_rlat_r2_x1"
@@ -172,5 +172,5 @@ def test_one_list_in_the_bench_folder(tmp_path, capsys, signoff):
         lines = d.read_text().splitlines()
         assert lines[0].startswith(f"* blstash upset: {CELL} N2 at D = ")
         assert lines[1:1 + len(header)] == header
-        assert lines[1 + len(header)] == spice.SOLVER
+        assert lines[1 + len(header)] == deck.SOLVER
         assert lines[2 + len(header)] == f".include {netlist.resolve()}"

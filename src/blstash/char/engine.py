@@ -13,7 +13,7 @@ import numpy as np
 from ..errors import BlstashError
 from . import logic, measure
 from .measure import Thresholds
-from .spice import SOLVER, Corner, RunError, model_lines, run
+from .spice import Corner, RunError, model_lines, run
 
 # design choices: the input edge starts this long after the operating point; the output is
 # given SETTLE plus SETTLE_PER_F times its load to come within SETTLED of its rail, and a
@@ -104,7 +104,7 @@ def _probes(subject: Subject, moving: str) -> list[str]:
 def _deck(subject: Subject, corner: Corner, title: str, moving: str, side: dict, loaded: str | None,
           runs: list[tuple[float, float, float, float, float]]) -> str:
     """runs: (ramp, load, t1, tstop, tmax) for each point; point k writes p<k>.txt."""
-    lines = [f"* blstash char: {title}", *model_lines(corner), SOLVER,
+    lines = [f"* blstash char: {title}", *model_lines(corner),
              f".param t0={_num(START)} ramp=1e-11 t1=1e-9 cload=1e-15",
              f".include {subject.netlist.resolve()}",
              f"Xdut {' '.join(subject.ports)} {subject.name}",
@@ -237,7 +237,7 @@ def leakage(subject: Subject, corner: Corner, folder: Path) -> dict[str, float]:
     """Standing power (W) from every source in each input state, by DC operating point."""
     states = logic.states(subject.inputs)
     sources = [*subject.powers, *subject.inputs]
-    lines = [f"* blstash char: {subject.name} leakage in each input state, {corner.name}", *model_lines(corner), SOLVER,
+    lines = [f"* blstash char: {subject.name} leakage in each input state, {corner.name}", *model_lines(corner),
              f".include {subject.netlist.resolve()}", f"Xdut {' '.join(subject.ports)} {subject.name}",
              *[f"V{p} {p} 0 {{vdd}}" for p in subject.powers], *[f"V{g} {g} 0 0" for g in subject.grounds],
              *[f"V{p} {p} 0 0" for p in subject.inputs],

@@ -10,10 +10,10 @@ import numpy as np
 from ..errors import BlstashError
 from . import logic, measure
 from .cell import Figures, Timing
-from .engine import (SETTLED, RETRIES, Edges, Grid, NotSettled, Pace, Subject, _delivered, _energy, _leak_power,
-                     _num, _settle, read_wrdata, sweep_settled)
+from .engine import (DRIVE_GUESS, RETRIES, SETTLED, STEPS_PER_EDGE, Edges, Grid, NotSettled, Pace, Subject,
+                     _delivered, _energy, _leak_power, _num, _settle, read_wrdata, sweep_settled)
 from .measure import Thresholds
-from .spice import SOLVER, Corner, RunError, model_lines, run
+from .spice import Corner, RunError, model_lines, run
 
 # design choices: the latch's tables take every second index of the kit's 7x7 (4x4), and
 # its setup, hold and pulse tables the two ends of the kit's CONSTRAINT_4x4 (s), because a
@@ -34,7 +34,7 @@ SETTLE_AFTER = 3.0e-9
 RAIL = 0.1
 CONSTRAINT_STEP = 20e-12
 # Bisections take BISECT_STEPS runs after the two at the ends of their bracket. The bracket
-# of D's edge against GATE falling (D's 50% point before GATE's) is BASE plus the shares of
+# of D's edge against GATE falling (D's 50% point before GATE's) is a base plus the shares of
 # each ramp below; that of the GATE pulse is 0 to PULSE_TOP plus half GATE's ramp.
 BISECT_STEPS = 8
 CAPTURE_LOW = (-0.5e-9, -0.25, -0.5)     # s, share of D's ramp, share of GATE's ramp
@@ -65,7 +65,6 @@ class LatchFigures(Figures):
     setup: dict = field(default_factory=dict)     # "rise"/"fall" (D's edge) -> [D slew, GATE slew] s
     hold: dict = field(default_factory=dict)
     pulse: np.ndarray | None = None               # GATE high, per GATE slew, s
-    states: list = field(default_factory=list)    # leakage states, in Liberty's order
 
 
 def bisect(passes, lo: float, hi: float, steps: int, what: str) -> tuple[float, float]:
@@ -89,7 +88,7 @@ def _ramp(slew: float, th: Thresholds) -> float:
 
 
 def _header(subject: Subject, corner: Corner, title: str) -> list[str]:
-    return [f"* blstash char: {title}", *model_lines(corner), SOLVER,
+    return [f"* blstash char: {title}", *model_lines(corner),
             f".include {subject.netlist.resolve()}", f"Xdut {' '.join(subject.ports)} {subject.name}",
             *[f"V{p} {p} 0 {{vdd}}" for p in subject.powers], *[f"V{g} {g} 0 0" for g in subject.grounds]]
 
@@ -122,7 +121,7 @@ def _toggle_plan(points, th: Thresholds, edge: float, stretch: int, pace: Pace):
         settle = _settle(load, stretch, pace)
         t1 = t0 + ramp + settle
         tstop = t1 + ramp + settle
-        tmax = max(pace.least_step, 3e3 * load / 20)
+        tmax = max(pace.least_step, DRIVE_GUESS * load / STEPS_PER_EDGE)
         runs.append(dict(ta=ta, tb=tb, t0=t0, t1=t1, ramp=ramp, cload=load, edge=edge, tstop=tstop, tmax=tmax))
     return runs
 
@@ -182,16 +181,19 @@ def toggle(subject: Subject, corner: Corner, roles: Roles, folder: Path, moving:
     return found
 
 
-def toggle_settled(*args, **kwargs) -> list[Edges]:
+def toggle_settled(subject: Subject, corner: Corner, roles: Roles, folder: Path, moving: str, *args,
+                   **kwargs) -> list[Edges]:
+    """toggle, with twice the settling time after a table whose Q did not settle, at most
+    RETRIES times."""
     for stretch in range(RETRIES + 1):
         try:
-            return toggle(*args, **kwargs, stretch=stretch)
+            return toggle(subject, corner, roles, folder, moving, *args, **kwargs, stretch=stretch)
         except NotSettled as e:
             last = e
-    raise BlstashError(f"{args[0].name} {args[4]}: Q did not settle after {RETRIES} longer runs ({last})")
+    raise BlstashError(f"{subject.name} {moving}: Q did not settle after {RETRIES} longer runs ({last})")
 
 
-# constraints: one ngspice process a run, judged by the level Q keeps
+# constraints: one ngspice process a run, judged by the state Q and the balloon end in
 
 def _constraint_deck(subject: Subject, corner: Corner, roles: Roles, title: str, d_pwl: str, gate_pwl: str,
                      load: float, stop: float) -> str:
@@ -399,15 +401,15 @@ def tasks(subject: Subject, corner: Corner, roles: Roles, grid: Grid, folder: Pa
     return found
 
 
-def _timing(fig: LatchFigures, related: str, out: str, sense: set, rise_edges, fall_edges) -> Timing:
-    """rise_edges, fall_edges: the Edges of the runs whose first window moves Q up, down."""
+def _timing(fig: LatchFigures, related: str, out: str, sense: set, rises, falls) -> Timing:
+    """rises, falls: the windows, one a table point, in which Q goes up and down."""
     grid, vdd2 = fig.grid, fig.corner.vdd ** 2
     shape = (len(grid.slews), len(grid.loads))
     timing = Timing(related, out, senses=set(sense))
     tables = {name: np.zeros(shape) for name in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
-    for word, runs in (("rise", rise_edges), ("fall", fall_edges)):
-        for (i, j, _, load), (window, _) in zip(grid.points(), runs):
+    for word, windows in (("rise", rises), ("fall", falls)):
+        for (i, j, _, load), window in zip(grid.points(), windows):
             out_rising, e = window[out]
             if out_rising != (word == "rise"):
                 raise BlstashError(f"{fig.subject.name} {related}>{out}: Q moved the wrong way")
@@ -423,20 +425,20 @@ def assemble(subject: Subject, corner: Corner, roles: Roles, grid: Grid, results
     fig = LatchFigures(subject, corner, coarse(grid), roles=roles)
     d_q = results[("d_q",)]
     fig.timings[(roles.d, roles.q)] = _timing(fig, roles.d, roles.q, {True},
-                                              [(e.rise, e) for e in d_q], [(e.fall, e) for e in d_q])
+                                              [e.rise for e in d_q], [e.fall for e in d_q])
     up, down = results[("gate_q", 1)], results[("gate_q", 0)]
     fig.timings[(roles.gate, roles.q)] = _timing(fig, roles.gate, roles.q, {True, False},
-                                                 [(e.rise, e) for e in up], [(e.rise, e) for e in down])
+                                                 [e.rise for e in up], [e.rise for e in down])
+    # pin charge at the first table point, every state
     charges = {pin: {"rise": [], "fall": []} for pin in (roles.d, roles.gate)}
-    for e in (d_q[0], up[0], down[0]):
-        pin = roles.d if e is d_q[0] else roles.gate
-        charges[pin]["rise"].append(e.rise["charge"])
-        charges[pin]["fall"].append(e.fall["charge"])
+    for pin, first in ((roles.d, d_q[0]), (roles.gate, up[0]), (roles.gate, down[0])):
+        charges[pin]["rise"].append(first.rise["charge"])
+        charges[pin]["fall"].append(first.fall["charge"])
     for value in (0, 1):
-        for pin, side in ((roles.d, f"!{roles.gate}&{roles.q if value else '!' + roles.q}"),
-                          (roles.gate, f"{roles.d if value else '!' + roles.d}&{roles.q if value else '!' + roles.q}")):
+        for pin, side in ((roles.d, {roles.gate: 0, roles.q: value}), (roles.gate, {roles.d: value, roles.q: value})):
             runs = results[("quiet", pin, value)]
-            fig.quiet[(pin, side)] = {"rise": [e.rise["energy"] for e in runs], "fall": [e.fall["energy"] for e in runs]}
+            fig.quiet[(pin, logic.when(side))] = {"rise": [e.rise["energy"] for e in runs],
+                                                  "fall": [e.fall["energy"] for e in runs]}
             charges[pin]["rise"].append(runs[0].rise["charge"])
             charges[pin]["fall"].append(runs[0].fall["charge"])
     fig.charges = charges

@@ -12,9 +12,6 @@ from pathlib import Path
 from ..errors import BlstashError, KitError
 
 LIMITS = Path("signoff/blstash.limits.toml")
-# design choice: KLU for the sparse solve; on bl_rlat_r2_x1's RC netlist a strike run takes
-# 28% less time than with ngspice's default solver, with waveforms equal to 5 pV
-SOLVER = ".option klu"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PARTS = ("typ", "bcs", "wcs")
 

@@ -3,9 +3,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..char.spice import SOLVER, Corner, model_lines
+from ..char.spice import Corner, model_lines
 from .subject import Subject
 
+# design choice: KLU for the sparse solve; on bl_rlat_r2_x1's RC netlist a strike run takes
+# 28% less time than with ngspice's default solver, with waveforms equal to 5 pV. The
+# characteriser keeps the default: with KLU, its operating points after `reset` met a
+# singular matrix at a wire piece of the same netlist.
+SOLVER = ".option klu"
 TAU_R = 5e-12
 TAU_F = 50e-12
 # design choices: GATE is high until GATE_FALL (the write, with D at the stored value),
