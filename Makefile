@@ -22,6 +22,12 @@
 #   make qcrit           critical charges of every balloon node and of sg13g2_dlhq_1's
 #                        storage nodes at tt (doc/upset_qcrit.md); not in CI
 #   make upset-full      every 1- to 4-node set of the 24-CE balloon at tt and ss; not in CI
+#   make pex2            a second extraction of bl_rlat_r2_x1, by KLayout-PEX, from its GDS in
+#                        build/gds (make cells first): build/pex2/bl_rlat_r2_x1.spice; not in CI
+#   make upset-extractions
+#                        pex2, then bl_rlat_r2_x1's 1- and 2-node lists and critical charges at
+#                        tt and ss on its schematic, signoff's Magic extraction and KLayout-PEX's,
+#                        side by side (doc/upset_extraction.md); not in CI
 #   make sizing          the balloon's CE and TG widths on a small grid (doc/balloon_sizing.md);
 #                        not in CI
 #   make block           the routed block (block/) from the cells in build/: ORFS on

@@ -155,3 +155,16 @@ def test_a_netlist_unlike_the_schematic_is_marked(tmp_path):
     assert done.returncode == 0, done.stderr
     # the 420 nm transistor is only in the schematic, the 430 nm one only in the other
     assert f"| wide | given {tmp_path / 'wide.spice'} | 4 | 3 | 2 differ |" in (tmp_path / "e.md").read_text()
+
+
+def test_a_widest_difference_below_zero_is_given_by_its_size(tmp_path):
+    RUNS["lower"] = (LAYOUT, {}, (9.0, 8.8, 8.1, 12))
+    try:
+        runs = [_run(tmp_path, name) for name in ("schematic", "layout", "lower")]
+    finally:
+        del RUNS["lower"]
+    done = _tool("extraction", tmp_path / "e.md", "r2_lists", *runs)
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "e.md").read_text()
+    assert ("The lower netlist differs from the layout netlist by at most 18% (N1 with D = 0 stored, "
+            "where it is lower).") in text

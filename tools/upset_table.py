@@ -273,9 +273,13 @@ def extraction(out: Path, lists: str, runs: list[tuple[str, Path]]) -> None:
         for i, a in enumerate(others):
             for b in others[i + 1:]:
                 worst = max(keys, key=lambda k: (abs(value[b][k] / value[a][k] - 1), k[0].lower(), k[1]))
-                said.append(f"The {b} netlist differs from the {a} netlist by at most "
-                            f"{_percent(value[b][worst] / value[a][worst] - 1)} "
-                            f"({worst[0]} with D = {worst[1]} stored).")
+                change = value[b][worst] / value[a][worst] - 1
+                where = f"{worst[0]} with D = {worst[1]} stored"
+                # a negative widest is given by its size, because "at most -8%" would bound every
+                # difference below -8%
+                widest = (f"{_percent(change)} ({where})" if change >= 0
+                          else f"{-change * 100:.0f}% ({where}, where it is lower)")
+                said.append(f"The {b} netlist differs from the {a} netlist by at most {widest}.")
         if said:
             lines.append(" ".join(said) + "\n")
     out.write_text("\n".join(lines))

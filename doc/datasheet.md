@@ -283,9 +283,11 @@ capacitance while GATE = 1 includes the three TGs and the balloon nodes behind t
 GATEB inverters, the gated C-elements' clock pairs and the TGs. At the slowest D slew the
 setup grows to 0.76 ns at tt (sg13g2_dlhq_1: 0.39 ns); the tables hold it.
 
-The least critical charge of a balloon node, on the same extracted netlist at tt, is in
-"bl_rlat_r2_x1 on three netlists" (`make upset-extractions`); sg13g2_dlhq_1's least is 7.273 fC
-(qint with 1 stored, "Critical charges"). Every 1- and 2-node upset of the balloon
+The least critical charge of a balloon node on the latch's extracted netlist is 9.032 fC
+at tt and 6.965 fC at ss (N5 with 1 stored; 8.935 and 6.853 fC on KLayout-PEX's netlist,
+"bl_rlat_r2_x1 on three netlists", `make upset-extractions`), against sg13g2_dlhq_1's
+7.273 fC at tt on its extracted netlist (qint with 1 stored, "Critical charges", `make
+qcrit`). Every 1- and 2-node upset of the balloon
 recovers on the extracted netlist at tt and ss (rlat_r2_upsets_recovered), and so does
 every GATEB strike alone and with each node (rlat_r2_control_unrecovered);
 sg13g2_dlhq_1 stores in one loop of two nodes and has no such recovery.
@@ -298,3 +300,4 @@ Runs, all on 2026-12-21:
 | sg13g2_dlhq_1 | `make compare-latch`, build/char/kit/CORNER/sg13g2_dlhq_1.lib, read by the same tool |
 | D capacitance while transparent and while held | `signoff run signoff/blstash.toml --only liberty,arcs,logic`, items capacitance/D |
 | upset rows | `signoff run signoff/blstash.toml`, benches upset_r2 and upset_r2_control |
+| critical charges | `make upset-extractions` (bl_rlat_r2_x1), `make qcrit` on 2026-12-20 (sg13g2_dlhq_1) |
