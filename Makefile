@@ -11,9 +11,11 @@
 #                        datasheet (build/char/kit/CORNER/sg13g2_dlhq_1.lib); not in CI
 #   make oracle          prove each balloon's claims (recover 2, 3 and 4; RECOVER=4 for one)
 #                        by explicit search and z3: build/oracle/balloon_rN.json
-#   make upset           the upset engine's CI runs: the paper's lists on bl_rlat_r4_x1 at tt
-#                        and ss (build/upset/CELL/LISTS/CORNER.csv); bl_rlat_r2_x1's lists run
-#                        as signoff's benches upset_r2 and upset_r2_control
+#   make upset           the upset engine's CI run: the paper's lists on bl_rlat_r4_x1 at ss
+#                        (build/upset/CELL/LISTS/CORNER.csv); signoff's fault
+#                        upset_sense_reversed strikes them at tt, and its benches upset_r2 and
+#                        upset_r2_control strike bl_rlat_r2_x1's lists
+#   make upset-paper     the paper's lists at UPSET_CORNERS (tt ss)
 #   make upset-r2        every 1- and 2-node list and every control list of bl_rlat_r2_x1 on
 #                        build/extracted's netlist, else its schematic (R2_NETLIST=... names
 #                        another), at tt and ss; not in CI
@@ -116,7 +118,10 @@ R2_CONTROL := tests/cases/r2_control_lists.txt
 upset-paper: setup
 	$(BLSTASH) upset bl_rlat_r4_x1 --corner $(UPSET_CORNERS) --lists $(PAPER_LISTS)
 
-upset: upset-paper
+# ss only: the fault upset_sense_reversed strikes the same lists at tt in signoff's clean
+# copy, and no list set runs twice in CI
+upset: setup
+	$(BLSTASH) upset bl_rlat_r4_x1 --corner ss --lists $(PAPER_LISTS)
 
 # signoff's benches strike the same lists on the extracted netlist in CI
 R2_NETLIST ?=

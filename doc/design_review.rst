@@ -175,8 +175,7 @@ Findings of the plan's reviews
        rung that does not recover fails the list). The fault ``rlat_r2_offset3`` in the
        signoff run: the 8-CE balloon rewired to offset 3 in schematic and layout, where the
        oracle fails four node pairs in both states, fails ``rlat_r2_upsets_recovered`` on
-       the extracted netlist (31 of 72 at tt and ss in a run of the fault alone, before
-       the VSS strap).
+       the extracted netlist (50 of 72 recover at tt and at ss).
    * - R18
      - One strike on a shared GATEB writes the balloon
      - A GATEB shared by every TG, struck once with D opposite the stored value, opens

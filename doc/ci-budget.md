@@ -6,29 +6,36 @@ build/ci-times.txt. The whole-run figures are whole-process timings of a fresh c
 main followed by `HOME= bash .ci/run`, a cold set-up each time (empty uv cache, new venv,
 packages fetched again), pinned to cores 0 and 1 as `taskset -c 0,1` pins them.
 
-Runs: one run on 2026-12-20 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB, pinned to
-two cores, of commit "views: one reader of a cell's GDS for the LEF writer and spacing; the
-tests' made-up GDS writer shared", timed as one whole process (no warm-up) around the clone
-and `.ci/run`. Only commands that read logs ran beside it. The earlier column is the median
-of two runs of commit "open list: the full enumeration of the 24-CE balloon has not been
-run", before bl_rlat_r2_x1 was drawn.
+Runs: one run on 2026-12-21 on an 8-core Intel Xeon at 2.00 GHz with 24 GiB, pinned to
+cores 2 and 3, of commit "open list: the three-netlist table's supply resistance counts
+bodies, which the two extractors tie differently", timed as one whole process (no warm-up)
+around the clone and `.ci/run`. Only commands that read logs ran beside it. The earlier
+column is the run of 2026-12-20 (commit "views: one reader of a cell's GDS for the LEF
+writer and spacing; the tests' made-up GDS writer shared"), before the latch was
+characterised.
 
 | stage | what it does | this run (s) | earlier (s) |
 |---|---|---|---|
-| setup | `make setup`: venv, uv, the locked packages, ihp-gdsfactory | 30 | 24 |
-| pytest | `make test` (912 tests, one KLayout DRC run of three rules, one gdsfactory import, small ngspice decks of the measures, the characteriser, the float bench and the upset engine, the oracle on 8- and 16-CE balloons, bl_hdrsw_x2 built, extracted and its bench run at tt and ss, bl_rlat_r2_x1 built and measured for R(S), one slot-order search, the block checks on databases OpenROAD writes) | 185 | 147 |
-| oracle | `make oracle`: the balloon's claims for recover 2, 3 and 4 by explicit search and z3, two processes | 128 | 123 |
-| upset | `make upset`: the paper's lists on bl_rlat_r4_x1 at tt and ss, every 1- and 2-node list and every control list of bl_rlat_r2_x1 at tt, 1,530 ngspice runs, two at a time | 749 | 632 |
-| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 37 rules | 29 | 26 |
-| place | `make place`: sixteen searches of bl_rlat_r2_x1's slot order, two at a time | 60 | |
-| cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 3 | 1 |
-| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss (the latch is left out) | 119 | 105 |
-| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 36 | 37 |
-| block | `make block`: the routed block through ORFS on two cores, with its checks after pdngen, after placement and on the final database | 166 | 155 |
-| signoff | `signoff run signoff/blstash.toml` whole; its routed item took 133 s, and its faults item 442 s: the recover-4 oracle on the clean and the patched copy, the block flow to placement in the copy with ISO buffered, the paper's lists at tt on the clean copy and with the strike's sense reversed, and the cells rebuilt without the latch's island ties | 577 | 454 |
-| whole `.ci/run` | wall time | 2,096 | 1,711 (1,697 to 1,724) |
+| setup | `make setup`: venv, uv, the locked packages (klayout-pex among them), ihp-gdsfactory | 30 | 30 |
+| pytest | `make test` (1,034 tests; beside the earlier ones, the latch's second simulations on its schematic and the made-up extractions of the three-netlist table) | 212 | 185 |
+| oracle | `make oracle`: the balloon's claims for recover 2, 3 and 4 by explicit search and z3, two processes | 94 | 128 |
+| upset | `make upset`: the paper's lists on bl_rlat_r4_x1 at tt and ss, 396 ngspice runs, two at a time (the latch's lists moved into signoff) | 205 | 749 |
+| rules-probe | `make rules-probe`: the kit's deck over the probe sheet, 37 rules | 16 | 29 |
+| place | `make place`: sixteen searches of bl_rlat_r2_x1's slot order, two at a time | 32 | 60 |
+| cells | `make cells`: every cell's GDS, LEF, SPICE and Verilog | 2 | 3 |
+| lib | `make lib`: `signoff extract`, then `blstash char --all` at tt and ss; the latch's 20 runs a corner took 380 s of ngspice at tt and 422 s at ss | 484 | 119 |
+| compare | `make compare`: sg13g2_and2_1 characterised at tt and ss, against the kit's Liberty | 31 | 36 |
+| block | `make block`: the routed block, now with four latches, through ORFS on two cores, with its checks | 179 | 166 |
+| signoff | `signoff run signoff/blstash.toml` whole. spec took 827 s, nearly all of it the benches upset_r2 and upset_r2_control (2,268 strike runs on the latch's RC netlist at tt and ss); arcs, 864 s beside it, simulates the latch's tables and constraints again; faults took 852 s, the new rlat_r2_offset3 among them (the patched cell built, extracted and struck with every list at tt and ss) | 1,718 | 577 |
+| whole `.ci/run` | wall time | 3,010 | 2,096 |
 
-The upset stage is now the longest, a third of the run or more. The block stage is mostly
+After this run, `make upset` strikes the paper's lists at ss only: the fault
+upset_sense_reversed strikes them at tt in signoff's clean copy, so tt ran twice. That
+takes about half the upset stage, near 100 s, off the next runs. The run leaves about 10
+minutes of the hour; the retention flop's upset runs (its own issue) will need room of
+their own.
+
+signoff is now the longest stage, and the strikes inside it the longest part of it. The block stage is mostly
 ORFS. In the second of the earlier runs its own stage times add up to 101 s: detailed routing 44 s, global routing
 with the Via2 step 31 s, clock tree 7 s, the GDS merge and the final report 9 s, synthesis,
 floorplan with pdngen and placement 10 s. The rest of the stage is tool start-up, the three
@@ -50,6 +57,8 @@ The characteriser runs one ngspice process a table, two at a time on two cores:
 | bl_hdrsw_x2 | ss | 2 | the same | 64.1 / 69.2 | 63.7 / 68.9 |
 | sg13g2_and2_1 | tt | 5 | A to X and B to X tables, two quiet toggles, leakage | 26.3 / 32.2 | |
 | sg13g2_and2_1 | ss | 5 | the same | 29.1 / 31.8 | |
+| bl_rlat_r2_x1 | tt | 20 | D to Q and two GATE to Q tables (16 points each), four quiet toggles (4 slews), eight setup and hold windows, four pulse bisections, leakage (6 states), on the netlist with wire resistance | 380.2 (this run only) | 47.6 |
+| bl_rlat_r2_x1 | ss | 20 | the same | 421.5 | 56.6 |
 
 A table of 49 points took at most 16 s on a netlist with capacitance only, and 49 to 69 s
 on bl_hdrsw_x2's, which carries 59 wire resistors. The points at the lightest load cost most, because
@@ -71,11 +80,18 @@ second for the 8-CE balloon and 0.87 for the 24-CE one, Python's start included.
 | every 1- and 2-node list of bl_rlat_r2_x1, tt | 72 | 648 | 426 |
 | every control list of bl_rlat_r2_x1, tt | 54 | 486 | 320 |
 
-On two cores that is about 10 minutes for `make upset`. The full enumeration of the 24-CE
+On two cores that was about 10 minutes for `make upset` when it struck the schematics.
+The strike decks now ask for ngspice's KLU solver: on the drawn latch's RC netlist one
+strike run took 1.28 s against 1.79 s with the default solver, on a loaded machine, with
+waveforms equal to 5 pV. signoff's two benches make 2,268 such runs at tt and ss.
+
+The full enumeration of the 24-CE
 balloon (`make upset-full`: every set of one to four nodes, 12,950 sets in two stored states,
 25,900 lists a corner) is 233,100 runs a corner, about 74 CPU hours, so about 9.3 hours a
 corner on 8 cores and 18.6 hours for tt and ss. It is not run in CI.
 
 At these rates a library of 10 combinational cells at two corners would take about 8 minutes of
-characterisation on two cores. The sequential cells add constraint searches, which start
-from the neighbouring point's bracket and are limited by a count of steps.
+characterisation on two cores. A latch on its RC netlist costs about 400 s of ngspice a
+corner: three tables of 16 points, four quiet toggles, and the setup and hold windows and
+pulse bisections, which are limited by a count of runs (at most 18 a window, 10 a
+bisection). The retention flop will add its own.
