@@ -2,7 +2,7 @@
 #   make setup           .venv (Python 3.12) with the pinned packages, by uv
 #   make rules-probe     the kit's KLayout deck confirms every rule value the generator uses
 #   make cells           every cell's GDS, LEF, SPICE and Verilog (function only) into build/
-#   make lib             extract every cell (signoff extract), characterise it at each corner:
+#   make lib             extract every drawn cell (signoff extract), characterise it at each corner:
 #                        build/lib/CORNER/blstash_CORNER.lib, Verilog with specify delays
 #   make build           cells, then lib
 #   make compare         characterise the kit's sg13g2_and2_1 the same way and compare its
@@ -10,7 +10,9 @@
 #   make compare-latch   characterise the kit's sg13g2_dlhq_1 the same way, for the latch's
 #                        datasheet (build/char/kit/CORNER/sg13g2_dlhq_1.lib); not in CI
 #   make oracle          prove each balloon's claims (recover 2, 3 and 4; RECOVER=4 for one)
-#                        by explicit search and z3: build/oracle/balloon_rN.json
+#                        by explicit search and z3: build/oracle/balloon_rN.json; recover 4
+#                        as bl_rdff_r4_x1's, with the choice of its read node
+#                        (build/oracle/bl_rdff_r4_x1.json)
 #   make upset           the upset engine's CI run: the paper's lists on bl_rlat_r4_x1 at ss
 #                        (build/upset/CELL/LISTS/CORNER.csv); signoff's fault
 #                        upset_sense_reversed strikes them at tt, and its benches upset_r2 and
@@ -24,6 +26,10 @@
 #   make qcrit           critical charges of every balloon node and of sg13g2_dlhq_1's
 #                        storage nodes at tt (doc/upset_qcrit.md); not in CI
 #   make upset-full      every 1- to 4-node set of the 24-CE balloon at tt and ss; not in CI
+#   make retention       the retention bench on bl_rdff_r4_x1's schematic (signoff sim, with the
+#                        drawn cells' schematics too) at RETENTION_CORNERS (tt ss): fails when a
+#                        binding row is missed; `make check` runs ss beside pytest, which
+#                        runs the deck at tt (test-retention)
 #   make pex2            a second extraction of bl_rlat_r2_x1, by KLayout-PEX, from its GDS in
 #                        build/gds (make cells first): build/pex2/bl_rlat_r2_x1.spice; not in CI
 #   make upset-extractions
@@ -57,7 +63,7 @@ CONFIG  := signoff/blstash.toml
 UV_PIN      := uv==0.9.30
 IHP_GF      := ihp-gdsfactory==2.0.1
 
-.PHONY: setup lock cells lib build compare compare-latch oracle place upset upset-paper upset-r2 upset-oracle qcrit upset-full sizing block block-finish views rules-probe drc lvs pex test check signoff clean
+.PHONY: setup lock cells lib build compare compare-latch oracle place retention test-retention test-others upset upset-paper upset-r2 upset-oracle qcrit upset-full sizing block block-finish views rules-probe drc lvs pex test check signoff clean
 
 setup: $(VENV)/.done
 
@@ -82,8 +88,11 @@ KIT_CELL := sg13g2_and2_1
 cells: setup
 	$(VENV)/bin/blstash build --all --out build/
 
+# the cells with a layout; bl_rdff_r4_x1 has only its schematic so far
+DRAWN := bl_iso_and_x1 bl_hdrsw_x2 bl_rlat_r2_x1
+
 lib: setup
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(DRAWN)
 	$(VENV)/bin/blstash char --all --out build/
 
 build: cells
@@ -105,8 +114,8 @@ PAPER_LISTS := tests/cases/r4_paper_qnu.txt
 
 oracle: setup
 	@rc=0; for n in $(RECOVER); do \
-	  lists=; [ $$n = 4 ] && lists="--lists $(PAPER_LISTS)"; \
-	  $(VENV)/bin/blstash oracle --recover $$n $$lists --out build/ || rc=1; \
+	  subject="--recover $$n"; [ $$n = 4 ] && subject="bl_rdff_r4_x1 --lists $(PAPER_LISTS)"; \
+	  $(VENV)/bin/blstash oracle $$subject --out build/ || rc=1; \
 	done; exit $$rc
 
 # the upset engine on the balloons' schematics (the extracted netlists once drawn)
@@ -156,7 +165,7 @@ BLOCK_CORES ?= $(shell nproc)
 ORFS       := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
               WORK_HOME=$(CURDIR)/build/block/work NUM_CORES=$(BLOCK_CORES)
 BLOCK_RUN  := build/block/work/results/ihp-sg13g2/bl_block/base
-BLOCK_CELLS := build/lef/bl_site.lef $(foreach c,bl_iso_and_x1 bl_hdrsw_x2 bl_rlat_r2_x1,build/lef/$(c).lef build/gds/$(c).gds) \
+BLOCK_CELLS := build/lef/bl_site.lef $(foreach c,$(DRAWN),build/lef/$(c).lef build/gds/$(c).gds) \
               build/lib/tt/blstash_tt.lib build/lib/ss/blstash_ss.lib
 BLOCK_TO   ?= finish
 block_check = set -f; $(VENV)/bin/blstash block-check $(1) --switch $$($(ORFS) -s print-BLOCK_SWITCH | sed 's/^[^:]*: *//') \
@@ -202,8 +211,22 @@ lvs:
 pex:
 	signoff run $(CONFIG) --only pex
 
+# signoff's spec check gives the retention deck no value while the flop has no layout
+# (signoff/pending, case:retention_kept_schematic); signoff sim holds the schematic to its rows
+RETENTION_CORNERS ?= tt ss
+retention: setup
+	@for c in $(RETENTION_CORNERS); do signoff sim $(CONFIG) retention --corner $$c --schematic || exit 1; done
+
 test: setup
 	$(PY) -m pytest -q tests
+
+# `make check` runs pytest in two processes, the retention bench's tests apart, beside the
+# retention bench at ss: CI has two cores and each of these runs on one
+RETENTION_TESTS := tests/test_retention_bench.py tests/test_retention_hand.py
+test-retention: setup
+	$(PY) -m pytest -q $(RETENTION_TESTS)
+test-others: setup
+	$(PY) -m pytest -q tests $(addprefix --ignore=,$(RETENTION_TESTS))
 
 # each step's wall time is appended to $(TIMES) (doc/ci-budget.md)
 TIMES ?= build/check-times.txt
@@ -211,7 +234,7 @@ timed = t0=$$(date +%s); $(2); rc=$$?; echo "$(1) $$(( $$(date +%s) - t0 )) s" |
 
 check: setup
 	@mkdir -p build
-	@$(call timed,pytest,$(MAKE) --no-print-directory test)
+	@$(call timed,pytest-retention,$(MAKE) --no-print-directory -j2 test-others test-retention retention RETENTION_CORNERS=ss)
 	@$(call timed,oracle,$(MAKE) --no-print-directory oracle)
 	@$(call timed,upset,$(MAKE) --no-print-directory upset)
 	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)

@@ -48,23 +48,33 @@ Findings of the plan's reviews
      - An off header leaks a few hundred pA against one flop's 0.47 nA, so VDDV floats
        mid-rail and the wait never ends.
      - serious
-     - Every phase ends at a stated time, with a stated load on VDDV.
-     - Not built: ``blstash:spec:retention_kept``. The switch it needs is built; its off
-       current is the ``hdrsw_x2_off_current`` row (12.6 nA at ss).
+     - Every phase ends at a stated time, with a stated load on VDDV (100 kohm and 100 fF);
+       the sleep's figures are those of its steady state (L13).
+     - ``make retention`` (the retention bench on the schematic at tt and ss, signoff sim):
+       both values kept; VDDV in sleep 0.020 and 0.488 mV with the load
+       (``tests/test_retention_hand.py``: the switch's off current and the flop's own
+       current into VDDV against the load). Without the load VDDV rests mid-rail, as the
+       finding said: 473 mV at tt with the flop holding 1 by the hand check's crossing,
+       which no bench prints yet (``case:retention_vddv_floor_without_load``). The drawn
+       flop: ``blstash:spec:retention_kept``.
    * - R4
      - Retention bench passes without a working restore
      - A slave that keeps its state at a few hundred mV of VDDV gives Q = saved with
        RESTORE cut.
      - serious
-     - After SAVE, clock !V into the flop before sleep.
-     - Not built: ``blstash:spec:retention_kept``, ``brief:fault:save_restore_swap``.
+     - After SAVE, clock !V into the flop before sleep, and again after the wake, because
+       the slave wakes at random.
+     - ``tests/test_retention_bench.py``: with RESTORE held at 0 both values are lost, and
+       with SAVE and RESTORE swapped at the pins (the fault save_restore_swap, also in the
+       signoff run) too.
    * - R5
      - Liberty and logic cannot carry the balloon's state
      - SAVE Q = 1, clock D = 0, RESTORE: the cell gives 1, the ff function 0.
      - serious
      - logic runs with ``legal = "!SAVE & !RESTORE"``; the retention rows carry SAVE and
        RESTORE.
-     - Not built: ``brief:cell:bl_rdff_r4_x1``, ``brief:fault:save_restore_swap``.
+     - Not characterised yet: ``blstash:logic:bl_rdff_r4_x1/*``,
+       ``blstash:liberty:bl_rdff_r4_x1/*``.
    * - R6
      - "Q never left its rail" fails paper runs
      - Seven of Table III's eleven lists contain N9, which is Q.
@@ -228,8 +238,8 @@ Findings of the plan's reviews
      - high
      - CI strikes each control net alone on the whole ladder and its pairs with every
        balloon node at 200 fC only; the whole paired ladder runs by make target.
-     - Not built: ``brief:cell:bl_rdff_r4_x1``, ``blstash:spec:rdff_r4_control_unrecovered``,
-       ``blstash:spec:rdff_r4_control_runs``.
+     - Not built yet (the flop's upsets come with its own issue):
+       ``blstash:spec:rdff_r4_control_unrecovered``, ``blstash:spec:rdff_r4_control_runs``.
    * - R23
      - One strike on N9 during RESTORE restores the wrong value
      - Balloon at V, slave at !V, RESTORE 1 ns: 50 fC on N9 landing 200 to 500 ps (tt) or
@@ -237,7 +247,10 @@ Findings of the plan's reviews
      - medium
      - N9 is read through a C-element of N9 and a second node that stores D; the window in
        which one strike corrupts a restore is a figure for N9, the read node and BQ.
-     - Not built: ``blstash:spec:rdff_r4_restore_n9_window``, ``brief:fault:save_restore_swap``.
+     - The C-element is in the flop's netlist: ``src/blstash/cells/rdff.py`` reads N9 with
+       N3, the oracle's choice (``blstash oracle bl_rdff_r4_x1``, which `make oracle` runs;
+       ``tests/test_oracle_read.py``, ``tests/test_rdff.py``). The window is not measured
+       yet: ``blstash:spec:rdff_r4_restore_n9_window``.
    * - R24
      - The plan's Liberty list fits the latch, not the flop
      - The flop's setup is its master's, while the balloon's write needs a SAVE pulse of
@@ -245,7 +258,9 @@ Findings of the plan's reviews
      - medium
      - The flop's Liberty names CLK to Q, D setup and hold to CLK, the least SAVE and
        RESTORE pulses, RESTORE to Q and RESTORE falling to CLK rising.
-     - Not built: ``brief:cell:bl_rdff_r4_x1``.
+     - The retention bench measures the least SAVE and RESTORE pulses and RESTORE to Q on
+       the schematic (375, 86 and 166 ps at tt; 598, 129 and 273 ps at ss). The Liberty
+       waits for the drawn flop: ``blstash:liberty:bl_rdff_r4_x1/*``.
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -276,7 +291,10 @@ Cases of the second reading of the plan
      - high
      - Each run first saves !V and checks the balloon holds it, then stores V; the least
        SAVE width is measured both ways.
-     - Not built: ``case:retention_both_directions``.
+     - The retention bench: the nodesets start each balloon at V, the first SAVE must
+       write !V (all 24 nodes read at 10 ns), the second V; the search of the least SAVE
+       pulse writes both values at once. ``tests/test_retention_bench.py`` checks the
+       nodesets against the balloon's stored states.
    * - C3
      - The critical radius leaves out the write-TG diffusions
      - The five write TGs sit together, so one short track through them strikes a
@@ -591,6 +609,71 @@ Findings on the drawn latch
      - None in the cell: the Liberty states it, and STA holds designs to it. The reference
        paper warns that its latch's setup is long.
      - Setup tables in lib/; the datasheet's comparison with sg13g2_dlhq_1.
+
+Findings on the retention flop's circuit
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 8 22 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - The sequence's sleep is too short to read the flop's sleep current
+     - 80 to 100 ns into what was then a 100 ns sleep the flop drew 20 to 25 nA from VDDR
+       at tt, against 0.91 nA settled: the collapsed domain's nets float (SA and W at -0.15
+       to 0.19 V) and settle over microseconds, and SA below VSS opens the restore TG's
+       NMOS a little.
+     - medium
+     - The sleep's figures come from an operating point with the switches off (SLEEP's and
+       ISO's dc values), the state that a sleep of microseconds reaches (S5).
+     - sleep_vddr_na of the retention bench; ``tests/test_retention_hand.py`` (the sum of
+       the stages' leakages, 0.958 nA at tt against the bench's 0.911 nA).
+   * - S2
+     - The searches' pulses broke under two edges
+     - A RESTORE pulse shorter than the 50 ps edge put the source's time points out of
+       order; ngspice only warned, and on a stand-in whose least pulse is 10 ps the search
+       gave 3.9 ps.
+     - medium
+     - A pulse shorter than two edges gets steeper edges, so that its width at half swing
+       is the width tried.
+     - ``tests/test_retention_bench.py``: the stand-in's least pulses just past and just
+       under a step, both under two edges among them.
+   * - S3
+     - The float bench's first point could return the other state
+     - With only the 24 balloon nodes set, ngspice's first point of the flop holding 1
+       failed to converge, and gmin stepping landed in the state holding 0.
+     - low
+     - The nodesets set BQ as well; the held-state check would have failed the figure.
+     - rdff_r4_float_current/schematic in the signoff run (both states held);
+       ``tests/test_rdff_float_bench.py``.
+   * - S4
+     - The float row sweeps W above what a floating W can reach
+     - With VDDV at 0, W above a diode drop forward-biases the drain of W's own driver
+       PMOS into its VDDV body: about 18 mA at W = VDD at tt, from the bench's source into
+       VDDV.
+     - low
+     - None: the row is the specification's, and the current does not reach VDDR, which
+       is all the row reads.
+     - ``tests/test_rdff_float_bench.py`` (the W sources reach W; the figures are VDDR's).
+   * - S5
+     - An operating point of the sleep returned either balloon state
+     - With nodesets on the balloons alone the sleep's operating point fell back on gmin
+       stepping and returned both copies holding 0 (at ss, and at tt at other sizes); the
+       sizing sweep read 135 nA at one size from a balloon storing neither value. Without
+       the load no set of nodesets tried kept both states at both corners.
+     - medium
+     - Nodesets of the sleep's state (balloons, BQs, the switches' own nets, VDDV at 0), and
+       the figures are printed only where all 50 balloon and BQ levels hold. The sequence no
+       longer trusts its first operating point: its first SAVE writes V, read at 5 ns, and
+       each search run checks its own start. The floor without the load is not printed.
+     - The retention bench's reads; ``tests/test_retention_bench.py``;
+       ``case:retention_vddv_floor_without_load``.
 
 Findings on the routed block
 ----------------------------

@@ -265,3 +265,8 @@ def test_netlist_of_another_cell_or_ports_raises(tmp_path, text, why):
 
     with pytest.raises(BlstashError, match=why):
         _subject(path).with_ports()
+
+
+def test_run_names_the_whole_error_line(tmp_path):
+    with pytest.raises(RunError, match=r"run.sp: Error: .*nokit"):
+        spice.run(tmp_path / "run", GOOD.replace("v(a)", "v(a) v(nokit)"), ["out.txt"])

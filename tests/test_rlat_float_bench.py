@@ -27,19 +27,7 @@ NOT_HELD = "a stored state was not held through the sweep"
 
 
 def figures(log: str, where: str) -> dict[str, float]:
-    found = {}
-    for name in NAMES:
-        lines = re.findall(rf"^{name} = (.*)$", log, re.MULTILINE)
-        if len(lines) != 1:
-            raise BlstashError(f"{where}: {name} printed {len(lines)} times, not once")
-        try:
-            value = float(lines[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BlstashError(f"{where}: {name} = {lines[0]!r} is not a number")
-        found[name] = value
-    return found
+    return spice.printed(log, NAMES, where)
 
 
 def deck(header: list[str], waves: str = "") -> str:

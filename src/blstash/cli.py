@@ -124,6 +124,8 @@ def _build(args) -> int:
     for n in names:
         paths = library.build_cell(n, out)
         print(f"{n}: " + " ".join(str(p) for p in paths.values()))
+    for n in sorted(library.CIRCUITS) if args.all else ():
+        print(f"{n}: {library.write_schematic(n, out)} (schematic only: not drawn yet)")
     return 0
 
 
@@ -209,7 +211,7 @@ def _oracle(args) -> int:
 
     from . import balloon
     from .char.engine import pool_size
-    from .oracle import claims, derive, lists, report
+    from .oracle import claims, derive, lists, read, report
 
     if (args.cell is None) == (args.recover is None):
         raise BlstashError("oracle: give either a cell or --recover N")
@@ -228,15 +230,34 @@ def _oracle(args) -> int:
         return 0 if same else 1
 
     b = balloon.balloon(recover)
+    fixed = None
+    if args.cell in read.CELLS:
+        try:
+            from .cells.rdff import READ as fixed
+        except ImportError as e:
+            raise BlstashError(f"oracle: {args.cell}: the netlist's read node (blstash.cells.rdff READ) "
+                               f"cannot be read: {e}") from None
+        if type(fixed) is not int or fixed not in read.candidates(b):
+            raise BlstashError(f"oracle: {args.cell}: blstash.cells.rdff READ = {fixed!r} is no node "
+                               f"that stores D other than Q (N{b.q})")
     node_lists = lists.read(Path(args.lists), b) if args.lists else ()
     r = claims.run(b, node_lists, jobs)
     name = args.cell or f"balloon_r{recover}"
     print(report.text(r, args.cell or f"balloon recover {recover}"))
+    data = report.to_json(r, args.cell)
+    matches = True
+    if fixed is not None:
+        counts = read.counts(b, jobs)
+        chosen = read.choose(counts)
+        matches = fixed == chosen
+        print()
+        print(read.text(counts, chosen, fixed))
+        data["read"] = {"counts": counts, "chosen": chosen, "fixed": fixed}
     out = Path(args.out) / "oracle" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(report.to_json(r, args.cell), indent=1) + "\n")
+    out.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {out}")
-    return 0 if r.passed else 1
+    return 0 if r.passed and matches else 1
 
 
 def _upset(args) -> int:
@@ -352,7 +373,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = p.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="write GDS, LEF, SPICE and Verilog of cells")
     b.add_argument("cells", nargs="*")
-    b.add_argument("--all", action="store_true", help="every cell the library has")
+    b.add_argument("--all", action="store_true", help="every cell the library has, and the schematic of each circuit not drawn yet")
     b.add_argument("--out", default="build/")
     r = sub.add_parser("rules", help="the kit rule values the generator uses")
     r.add_argument("--probe", action="store_true", help="have the kit's DRC deck confirm each value")

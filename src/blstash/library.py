@@ -4,14 +4,22 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import template, views
-from .cells import hdrsw, iso, rlat
+from .cells import hdrsw, iso, rdff, rlat
 from .errors import BlstashError
 
 # name -> cell family module (each has NAME, netlist(), layout(), and SITES or sites())
 CELLS = {iso.NAME: iso, hdrsw.NAME: hdrsw, rlat.R2.NAME: rlat.R2}
 
+# circuits whose netlist is written but whose layout is not drawn yet: `build --all` writes
+# their schematics alone, for the benches that hold them to their rows
+CIRCUITS = {rdff.NAME: rdff}
+
 
 def unknown(name: str) -> BlstashError:
+    from .api import NotBuilt
+    if name in CIRCUITS:
+        return NotBuilt(f"{name} is not drawn yet, so it has no layout or views but its schematic "
+                        f"(signoff/pending: brief:cell:{name})")
     return BlstashError(f"unknown cell {name!r}; the cells that exist: {', '.join(sorted(CELLS))}")
 
 
@@ -39,6 +47,15 @@ def build_cell(name: str, out: Path) -> dict[str, Path]:
     paths["spice"].write_text(schematic.spice(nl))
     paths["verilog"].write_text(views.verilog(nl))
     return paths
+
+
+def write_schematic(name: str, out: Path) -> Path:
+    """out/spice/NAME.spice of a circuit not drawn yet."""
+    from . import schematic
+    path = out / "spice" / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(schematic.spice(CIRCUITS[name].netlist()))
+    return path
 
 
 def write_site(out: Path) -> Path:

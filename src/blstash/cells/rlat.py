@@ -66,25 +66,7 @@ def netlist(recover: int, sizes: Sizes = SIZES) -> Netlist:
     # D reaches only the TGs' source/drains and drives no gate, so a floating D opens no
     # path from VDDR to VSS
     b = bl.balloon(recover)
-    devices = []
-    for k in b.nodes:
-        a, c = b.inputs[k]
-        out = f"N{k}"
-        pull_up = [f"N{a}", f"N{c}"]
-        pull_down = [f"N{a}", f"N{c}"]
-        if k in b.gated:
-            # the clock pair sits at the rails, so the node's own diffusions are the data pair's
-            pull_up.insert(0, "GATE")
-            pull_down.insert(0, gateb(k))
-        devices += _stack("p", out, "VDDR", pull_up, sizes.ce_p, f"CE{k}")
-        devices += _stack("n", out, "VSS", pull_down, sizes.ce_n, f"CE{k}")
-    for k in b.written:
-        devices += [
-            Mos(f"MN_INV{k}", "n", gateb(k), "GATE", "VSS", "VSS", sizes.inv_n),
-            Mos(f"MP_INV{k}", "p", gateb(k), "GATE", "VDDR", "VDDR", sizes.inv_p),
-            Mos(f"MN_TG{k}", "n", f"N{k}", "GATE", "D", "VSS", sizes.tg_n),
-            Mos(f"MP_TG{k}", "p", f"N{k}", gateb(k), "D", "VDDR", sizes.tg_p),
-        ]
+    devices = balloon_devices(recover, sizes)
     devices += [
         Mos("MN_QB", "n", "QB", f"N{b.q}", "VSS", "VSS", sizes.buf1_n),
         Mos("MP_QB", "p", "QB", f"N{b.q}", "VDDR", "VDDR", sizes.buf1_p),
@@ -96,6 +78,34 @@ def netlist(recover: int, sizes: Sizes = SIZES) -> Netlist:
         supplies=("VDDR", "VDDV", "VSS"), devices=tuple(devices),
         function={}, power="VDDR", latch=("Q", "GATE", "D"),
     )
+
+
+def balloon_devices(recover: int, sizes: Sizes = SIZES, gate: str = "GATE", inverted=gateb,
+                    d: str = "D") -> list[Mos]:
+    """The balloon on VDDR: its CEs, each write TG from `d`, and for each TG the inverter of
+    `gate` that drives the TG's PMOS and the gated CE's NMOS. The latch and the retention flop
+    share it; the flop's `gate` is SAVE and its `d` the write net W."""
+    b = bl.balloon(recover)
+    devices = []
+    for k in b.nodes:
+        a, c = b.inputs[k]
+        out = f"N{k}"
+        pull_up = [f"N{a}", f"N{c}"]
+        pull_down = [f"N{a}", f"N{c}"]
+        if k in b.gated:
+            # the clock pair sits at the rails, so the node's own diffusions are the data pair's
+            pull_up.insert(0, gate)
+            pull_down.insert(0, inverted(k))
+        devices += _stack("p", out, "VDDR", pull_up, sizes.ce_p, f"CE{k}")
+        devices += _stack("n", out, "VSS", pull_down, sizes.ce_n, f"CE{k}")
+    for k in b.written:
+        devices += [
+            Mos(f"MN_INV{k}", "n", inverted(k), gate, "VSS", "VSS", sizes.inv_n),
+            Mos(f"MP_INV{k}", "p", inverted(k), gate, "VDDR", "VDDR", sizes.inv_p),
+            Mos(f"MN_TG{k}", "n", f"N{k}", gate, d, "VSS", sizes.tg_n),
+            Mos(f"MP_TG{k}", "p", f"N{k}", inverted(k), d, "VDDR", sizes.tg_p),
+        ]
+    return devices
 
 
 def _stack(kind: str, out: str, rail: str, gates: list[str], w: int, ce: str) -> list[Mos]:

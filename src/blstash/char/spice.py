@@ -2,6 +2,7 @@
 and ngspice runs in their own folders."""
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -103,7 +104,25 @@ def spiceinit() -> str:
     return "\n".join(lines) + "\n"
 
 
-ERROR = re.compile(r"^\s*(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
+def printed(log: str, names, where: str) -> dict[str, float]:
+    """Each of `names` printed once in `log` as "name = number", a finite number; anything
+    else is an error naming `where`."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"^{re.escape(name)} = (.*)$", log, re.MULTILINE)
+        if len(lines) != 1:
+            raise BlstashError(f"{where}: {name} printed {len(lines)} times, not once")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BlstashError(f"{where}: {name} = {lines[0]!r} is not a number")
+        found[name] = value
+    return found
+
+
+ERROR = re.compile(r"^\s*(error.*|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
                    r"|.*no such command)", re.I | re.M)
 
 

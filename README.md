@@ -39,9 +39,15 @@ drawn latch's extracted netlist, and doc/upset_extraction.md compares that netli
 second extraction by KLayout-PEX.
 A routed block (`block/`, doc/block.md) puts both cells into a design made by the kit's
 flow: kit logic on VDDV, 20 bl_hdrsw_x2 that pdngen inserts, bl_iso_and_x1 on every
-output, and four bl_rlat_r2_x1 whose GATE comes from an always-on port. Everything else of
-the plan (switches of drive 1 and 4, the latches of recover 3 and 4, the flip-flops) is
-listed in `signoff/pending` with the reason it is open.
+output, and four bl_rlat_r2_x1 whose GATE comes from an always-on port.
+bl_rdff_r4_x1, the retention flop, is a circuit so far (doc/retention.md): a master-slave
+flop on VDDV, the 24-CE balloon on VDDR written through a buffered net W by SAVE, and a
+restore path that reads the balloon through a C-element of N9 and the node the oracle
+chooses. Its schematic is in spice/; the retention bench (save, sleep behind
+bl_hdrsw_x2, wake, restore, both values) and the floating-W bench run on it, and it has
+no layout yet. Everything else of the plan (the flop's layout and views, switches of drive
+1 and 4, the latches of recover 3 and 4, the flop with reset) is listed in
+`signoff/pending` with the reason it is open.
 
 ## Set-up
 
@@ -54,9 +60,9 @@ characteriser for Liberty and the Verilog models), the main job:
 
     make setup && make build
 
-Run the tests (pytest, the oracle's claims, the upset engine's runs, the kit-deck probe
-of every rule value, a fresh build, the characteriser's check on sg13g2_and2_1, the routed block, the whole
-sign-off run):
+Run the tests (pytest beside the retention bench at ss, the oracle's claims, the upset
+engine's runs, the kit-deck probe of every rule value, a fresh build, the characteriser's
+check on sg13g2_and2_1, the routed block, the whole sign-off run):
 
     make setup && make check
 
@@ -85,6 +91,10 @@ the second extraction of `make pex2`, pinned with everything they pull in by
                                                   # build/oracle/CELL.json holds the failing sets
     blstash oracle --recover 3 --derive           # rank the wirings of 16 CEs, search the least TG set
     make oracle                                   # recover 2, 3 and 4, with the paper's lists for 4
+    blstash oracle bl_rdff_r4_x1                  # the flop's balloon, and the count behind its
+                                                  # read node; exit 1 if the netlist reads another
+    make retention                                # the retention bench on the flop's schematic
+                                                  # at tt and ss (signoff sim); exit 1 on a missed row
     blstash upset bl_rlat_r2_x1 --corner tt --lists tests/cases/r2_lists.txt
                                                   # strike each list in both stored states on
                                                   # the ladder (crossing charge, 50, 200 fC):
@@ -109,7 +119,8 @@ the second extraction of `make pex2`, pinned with everything they pull in by
                                                   # and always-on nets; exit 1 if one fails
 
 A name the library does not have is an error that lists the cells that exist (exit 2), and
-so is a recover outside 2 to 4. `blstash upset` prints `recovered = N`, `unrecovered = N`
+so is a recover outside 2 to 4. `blstash build bl_rdff_r4_x1` exits 2 because the flop is
+not drawn yet; `blstash build --all` writes its schematic alone. `blstash upset` prints `recovered = N`, `unrecovered = N`
 and `runs = N` (lists times stored states); it exits 0 when every run passed its own checks
 whatever the verdicts, 1 when a run failed its own checks (charge off by more than 1%, a
 latch not at rest before the strike, a list never wrong together at 200 fC) or ngspice

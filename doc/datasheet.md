@@ -301,3 +301,60 @@ Runs, all on 2026-12-21:
 | D capacitance while transparent and while held | `signoff run signoff/blstash.toml --only liberty,arcs,logic`, items capacitance/D |
 | upset rows | `signoff run signoff/blstash.toml`, benches upset_r2 and upset_r2_control |
 | critical charges | `make upset-extractions` (bl_rlat_r2_x1), `make qcrit` on 2026-12-20 (sg13g2_dlhq_1) |
+
+## bl_rdff_r4_x1 (a circuit, not drawn yet)
+
+A rising-edge flop on the switched VDDV that keeps its value through a power-down in the
+24-CE balloon of "The balloon" (recover 4) on VDDR: SAVE copies the slave into the balloon,
+RESTORE copies it back ("The retention flop"). The cell is a netlist so far: it has no
+layout, LEF, Liberty or Verilog model, so every figure below is on its schematic
+(spice/bl_rdff_r4_x1.spice), with the schematics of bl_hdrsw_x2 and bl_iso_and_x1 where the
+bench uses them.
+
+| pin | direction | function |
+|---|---|---|
+| D | input | data, sampled on CLK rising |
+| CLK | input | clock; held low while RESTORE is high |
+| SAVE | input, always-on | 1 writes the slave's value into the balloon |
+| RESTORE | input, always-on | 1 writes the balloon's value into the slave |
+| Q | output | the flop's value, from VDDV |
+| VDDR | supply | always-on; the balloon and the restore path |
+| VDDV | supply | switched; the flop and the save path |
+| VSS | ground | |
+
+| figure | tt | ss | sg13g2_dfrbp_1 tt | sg13g2_dfrbp_1 ss |
+|---|---|---|---|---|
+| devices | 168 | | 34 | |
+| total device width (um) | 90.24 | | 21.18 | |
+| CLK to Q, Q rise (ps) | 332 | 509 | 280 | 420 |
+| CLK to Q, Q fall (ps) | 342 | 531 | 249 | 379 |
+| values kept through save, sleep, wake and restore | 2 of 2 | 2 of 2 | | |
+| least SAVE pulse (ps) | 375.0 | 597.7 | | |
+| least RESTORE pulse (ps) | 85.9 | 128.9 | | |
+| RESTORE to Q (ps) | 166.2 | 273.5 | | |
+| VDDR current in sleep, the flop's own (nA) | 0.911 | 3.417 | 0.567 (leakage, kit Liberty) | |
+| VDDV in sleep with the 100 kohm load (mV) | 0.020 | 0.488 | | |
+| VDDV at the wake's end (% of VDD) | 99.91 | 99.86 | | |
+| floating-W excess VDDR current (nA) | 0.137 | 1.04 | | |
+
+CLK to Q is into 23.4 fF with a 96.6 ps CLK slew (20% to 80%), the second index of the
+kit's delay tables, from one bench for both cells (benches/compare/flop_clk_to_q.sp); the
+kit's own Liberty gives sg13g2_dfrbp_1 287 and 262 ps at tt on its extracted layout. The
+flop's master and slave are the kit's kind of circuit, but its slave also feeds the save
+path, and Q is one inverter from the slave's second node, so CLK to Q is 19% (rise) and 37%
+(fall) slower at tt. The stated SAVE and RESTORE pulses are 1 ns; the least pulses are
+8-step searches below them, each within 3.9 ps above the least. The flop's VDDR current in
+sleep is 1.6 times sg13g2_dfrbp_1's whole leakage at tt: 24 C-elements, five TGs and the
+restore path stay powered (case:rdff_r4_sleep_leakage in signoff/pending). Each copy of the
+retention bench first saves !V over a balloon holding V, then V, and clocks !V in before the
+sleep and again after the wake, so that only the restore can bring V back; with RESTORE held
+low, or SAVE and RESTORE swapped at the pins, no value is kept.
+
+Runs, all on 2026-12-21:
+
+| figures | run |
+|---|---|
+| devices, width, CLK to Q | `.venv/bin/python tools/flop_compare.py --jobs 2`, both cells' schematics |
+| retention figures | `make retention` (`signoff sim signoff/blstash.toml retention --corner tt --schematic`, and ss) |
+| floating-W excess | `signoff run signoff/blstash.toml`, item rdff_r4_float_current/schematic at tt and ss |
+| sg13g2_dfrbp_1 leakage | the kit's typical Liberty (the locked row rdff_r4_sleep_leakage) |
