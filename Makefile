@@ -27,9 +27,9 @@
 #                        storage nodes at tt (doc/upset_qcrit.md); not in CI
 #   make upset-full      every 1- to 4-node set of the 24-CE balloon at tt and ss; not in CI
 #   make retention       the retention bench on bl_rdff_r4_x1's schematic (signoff sim, with the
-#                        drawn cells' schematics too) at RETENTION_CORNERS (tt ss): fails when a
-#                        binding row is missed; `make check` runs ss beside pytest, which
-#                        runs the deck at tt (test-retention)
+#                        drawn cells' schematics too) at RETENTION_CORNERS (tt ss), printing
+#                        every figure; fails when a binding row is missed (the signoff run
+#                        holds the flop's schematic to the same rows)
 #   make pex2            a second extraction of bl_rlat_r2_x1, by KLayout-PEX, from its GDS in
 #                        build/gds (make cells first): build/pex2/bl_rlat_r2_x1.spice; not in CI
 #   make upset-extractions
@@ -211,8 +211,6 @@ lvs:
 pex:
 	signoff run $(CONFIG) --only pex
 
-# signoff's spec check gives the retention deck no value while the flop has no layout
-# (signoff/pending, case:retention_kept_schematic); signoff sim holds the schematic to its rows
 RETENTION_CORNERS ?= tt ss
 retention: setup
 	@for c in $(RETENTION_CORNERS); do signoff sim $(CONFIG) retention --corner $$c --schematic || exit 1; done
@@ -220,8 +218,8 @@ retention: setup
 test: setup
 	$(PY) -m pytest -q tests
 
-# `make check` runs pytest in two processes, the retention bench's tests apart, beside the
-# retention bench at ss: CI has two cores and each of these runs on one
+# `make check` runs pytest in two processes, the retention bench's tests apart: CI has two
+# cores
 RETENTION_TESTS := tests/test_retention_bench.py tests/test_retention_hand.py
 test-retention: setup
 	$(PY) -m pytest -q $(RETENTION_TESTS)
@@ -234,7 +232,7 @@ timed = t0=$$(date +%s); $(2); rc=$$?; echo "$(1) $$(( $$(date +%s) - t0 )) s" |
 
 check: setup
 	@mkdir -p build
-	@$(call timed,pytest-retention,$(MAKE) --no-print-directory -j2 test-others test-retention retention RETENTION_CORNERS=ss)
+	@$(call timed,pytest,$(MAKE) --no-print-directory -j2 test-others test-retention)
 	@$(call timed,oracle,$(MAKE) --no-print-directory oracle)
 	@$(call timed,upset,$(MAKE) --no-print-directory upset)
 	@$(call timed,rules-probe,$(MAKE) --no-print-directory rules-probe)

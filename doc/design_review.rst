@@ -50,8 +50,8 @@ Findings of the plan's reviews
      - serious
      - Every phase ends at a stated time, with a stated load on VDDV (100 kohm and 100 fF);
        the sleep's figures are those of its steady state (L13).
-     - ``make retention`` (the retention bench on the schematic at tt and ss, signoff sim):
-       both values kept; VDDV in sleep 0.020 and 0.488 mV with the load
+     - retention_kept/schematic in the signoff run (the retention bench on the flop's
+       schematic at tt and ss): both values kept; VDDV in sleep 0.020 and 0.488 mV with the load
        (``tests/test_retention_hand.py``: the switch's off current and the flop's own
        current into VDDV against the load). Without the load VDDV rests mid-rail, as the
        finding said: 473 mV at tt with the flop holding 1 by the hand check's crossing,
@@ -65,16 +65,16 @@ Findings of the plan's reviews
      - After SAVE, clock !V into the flop before sleep, and again after the wake, because
        the slave wakes at random.
      - ``tests/test_retention_bench.py``: with RESTORE held at 0 both values are lost, and
-       with SAVE and RESTORE swapped at the pins (the fault save_restore_swap, also in the
-       signoff run) too.
+       with SAVE and RESTORE swapped at the pins too; the fault save_restore_swap in the
+       signoff run (retention_kept/schematic fails on the patched copy).
    * - R5
      - Liberty and logic cannot carry the balloon's state
      - SAVE Q = 1, clock D = 0, RESTORE: the cell gives 1, the ff function 0.
      - serious
      - logic runs with ``legal = "!SAVE & !RESTORE"``; the retention rows carry SAVE and
        RESTORE.
-     - Not characterised yet: ``blstash:logic:bl_rdff_r4_x1/*``,
-       ``blstash:liberty:bl_rdff_r4_x1/*``.
+     - Not characterised yet: ``blstash:logic:bl_rdff_r4_x1*``,
+       ``blstash:liberty:bl_rdff_r4_x1*``.
    * - R6
      - "Q never left its rail" fails paper runs
      - Seven of Table III's eleven lists contain N9, which is Q.
@@ -260,7 +260,7 @@ Findings of the plan's reviews
        RESTORE pulses, RESTORE to Q and RESTORE falling to CLK rising.
      - The retention bench measures the least SAVE and RESTORE pulses and RESTORE to Q on
        the schematic (375, 86 and 166 ps at tt; 598, 129 and 273 ps at ss). The Liberty
-       waits for the drawn flop: ``blstash:liberty:bl_rdff_r4_x1/*``.
+       waits for the drawn flop: ``blstash:liberty:bl_rdff_r4_x1*``.
 
 Cases of the second reading of the plan
 ---------------------------------------

@@ -60,9 +60,9 @@ characteriser for Liberty and the Verilog models), the main job:
 
     make setup && make build
 
-Run the tests (pytest beside the retention bench at ss, the oracle's claims, the upset
-engine's runs, the kit-deck probe of every rule value, a fresh build, the characteriser's
-check on sg13g2_and2_1, the routed block, the whole sign-off run):
+Run the tests (pytest in two processes, the oracle's claims, the upset engine's runs, the
+kit-deck probe of every rule value, a fresh build, the characteriser's check on
+sg13g2_and2_1, the routed block, the whole sign-off run):
 
     make setup && make check
 
@@ -94,7 +94,8 @@ the second extraction of `make pex2`, pinned with everything they pull in by
     blstash oracle bl_rdff_r4_x1                  # the flop's balloon, and the count behind its
                                                   # read node; exit 1 if the netlist reads another
     make retention                                # the retention bench on the flop's schematic
-                                                  # at tt and ss (signoff sim); exit 1 on a missed row
+                                                  # at tt and ss (signoff sim), every figure;
+                                                  # exit 1 on a missed row
     blstash upset bl_rlat_r2_x1 --corner tt --lists tests/cases/r2_lists.txt
                                                   # strike each list in both stored states on
                                                   # the ladder (crossing charge, 50, 200 fC):

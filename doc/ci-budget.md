@@ -35,6 +35,17 @@ takes about half the upset stage, near 100 s, off the next runs. The run leaves 
 minutes of the hour; the retention flop's upset runs (its own issue) will need room of
 their own.
 
+The retention flop as a circuit adds to three stages. pytest now runs in two processes,
+the retention bench's tests (one whole run of the deck at tt, shared, and the fault and
+RESTORE-cut runs, about 250 s on one core) apart from the rest. The oracle's recover-4 run
+is bl_rdff_r4_x1's, with the count behind its read node (about 3 s more). signoff's spec
+check runs the retention deck on the flop's schematic at tt and ss (about 150 s each on
+one core) and the float deck, and its faults check the new save_restore_swap (33 s in a
+trial). A clean-clone run of commit "bl_rdff_r4_x1 as a circuit" was stopped after its
+cells stage to change the configuration: setup 28 s, pytest with the retention bench at
+ss beside it 374 s, oracle 134 s, upset 148 s, rules-probe 27 s, place 54 s, cells 3 s.
+The whole run with these stages is measured in the next run of this table.
+
 signoff is now the longest stage, and the strikes inside it the longest part of it. The block stage is mostly
 ORFS. In the second of the earlier runs its own stage times add up to 101 s: detailed routing 44 s, global routing
 with the Via2 step 31 s, clock tree 7 s, the GDS merge and the final report 9 s, synthesis,

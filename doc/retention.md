@@ -99,18 +99,18 @@ W's driver, with the restore TG at the netlist's 740/740 nm:
 | W driver n/p (nm) | corner | kept states | least SAVE (ps) | least RESTORE (ps) | RESTORE to Q (ps) | sleep VDDR current (nA) |
 |---|---|---|---|---|---|---|
 | 740/1120 | tt | 2 | 507.8 | 89.8 | 168.3 | 0.907 |
-| 740/1120 | ss | 2 | 800.8 | 132.8 | 274.8 | 3.38 |
+| 740/1120 | ss | 2 | 800.8 | 132.8 | 274.9 | 3.38 |
 | 1480/2240 (netlist) | tt | 2 | 375.0 | 85.9 | 166.2 | 0.911 |
 | 1480/2240 (netlist) | ss | 2 | 597.7 | 128.9 | 273.5 | 3.42 |
 | 2960/4480 | tt | 2 | 324.2 | 85.9 | 165.8 | 0.917 |
-| 2960/4480 | ss | 2 | 511.7 | 128.9 | 271.9 | 3.47 |
+| 2960/4480 | ss | 2 | 511.7 | 128.9 | 272.0 | 3.47 |
 
 The restore TG, with W's driver at the netlist's 1480/2240 nm:
 
 | restore TG n/p (nm) | corner | kept states | least SAVE (ps) | least RESTORE (ps) | RESTORE to Q (ps) | sleep VDDR current (nA) |
 |---|---|---|---|---|---|---|
 | 420/420 | tt | 2 | 375.0 | 109.4 | 184.3 | 0.898 |
-| 420/420 | ss | 2 | 597.7 | 164.1 | 300.3 | 3.28 |
+| 420/420 | ss | 2 | 597.7 | 164.1 | 300.4 | 3.28 |
 | 740/740 (netlist) | tt | 2 | 375.0 | 85.9 | 166.2 | 0.911 |
 | 740/740 (netlist) | ss | 2 | 597.7 | 128.9 | 273.5 | 3.42 |
 | 1480/1480 | tt | 2 | 359.4 | 78.1 | 162.1 | 0.936 |
@@ -119,9 +119,13 @@ The restore TG, with W's driver at the netlist's 1480/2240 nm:
 The least W driver whose least SAVE pulse at ss is within 0.6 of the stated 1000 ps is 1480/2240 nm, the size the netlist has.
 The least restore TG whose least RESTORE pulse at ss is within 0.25 of the stated 1000 ps is 420/420 nm, where the netlist has 740/740 nm.
 
-The figures were made on this machine on 2026-12-21, 2 ngspice runs at a time, on the schematic. The 10 runs took 16 minutes of wall time.
+The figures were made on this machine on 2026-12-21, 2 ngspice runs at a time, on the schematic. The 10 runs took 11 minutes of wall time.
 
 <!-- end of the generated part -->
+
+With the 1480/1480 nm restore TG the least SAVE pulse at tt is 15.6 ps (four search steps)
+shorter than with the other two, though the TG is not on the save path; why was not looked
+into.
 
 The netlist keeps a restore TG of 740/740 nm, though 420/420 nm also completes the restore
 at ss within a quarter of the stated pulse: its NMOS is as wide as that of BQ's inverter,
