@@ -222,11 +222,11 @@ def test_a_q_that_does_not_follow_d_is_an_error(case, tt, tmp_path):
         compare.bench(tt, dut, tmp_path, DECK)
 
 
-# our flop at tt against a deck written out by hand: the cell wired directly, two edges 2 ns
+# our flop at tt against a second deck: the cell wired directly, two edges 2 ns
 # apart with D moving 1 ns ahead, and .meas statements
 
 HAND = """\
-flop_clk_to_q by hand: {cell} at tt, .meas statements
+flop_clk_to_q second deck: {cell} at tt, .meas statements
 {models}
 .include {netlist}
 x1 d clk save restore q vddr vddv 0 {cell}

@@ -330,7 +330,7 @@ def _restore_path(v: int) -> list[str]:
 
 def test_restore_to_q_against_a_hand_deck(tt, figures, tmp_path):
     half = tt.vdd / 2
-    lines = [f"{rdff.NAME} restore path by hand, both values, VDDV ideal", *spice.model_lines(tt),
+    lines = [f"{rdff.NAME} restore path, its devices listed one by one, both values, VDDV ideal", *spice.model_lines(tt),
              f".include {rr.CELLS[1]}", "vvddr vddr 0 {vdd}", "vvddv vddv 0 {vdd}", "vck ck 0 0",
              "vckb ckb 0 {vdd}", "viso iso 0 {vdd}",
              f".param edge = {EDGE_PS}p",

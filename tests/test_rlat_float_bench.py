@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import math
 import re
 import tomllib
 from pathlib import Path
@@ -13,49 +12,19 @@ from blstash.cells import rlat
 from blstash.char import spice
 from blstash.errors import BlstashError
 
+import floatbench
+from floatbench import LOADS, LOST_NA, NAMES, expected, figures, read_waves, run
+
 REPO = Path(__file__).resolve().parents[1]
 DECK = REPO / "benches" / "rlat_r2_float.sp"
 CONFIG = REPO / "signoff" / "blstash.toml"
 LIMITS = REPO / "signoff" / "blstash.limits.toml"
 CELL = rlat.name(2)
-NAMES = ("excess_na", "vddr_max_na", "excess_0_na", "excess_1_na", "vddr_max_0_na", "vddr_max_1_na",
-         "held_states")
-STEP = 0.05
-# the deck's own addition to excess_na for each state not held
-LOST_NA = 1e6
 NOT_HELD = "a stored state was not held through the sweep"
 
 
-def figures(log: str, where: str) -> dict[str, float]:
-    return spice.printed(log, NAMES, where)
-
-
 def deck(header: list[str], waves: str = "") -> str:
-    """The bench with signoff's part in front of its body, and a wrdata of waves after its
-    own figures."""
-    title, *body = DECK.read_text().splitlines()
-    end = body.index(".endc")
-    extra = []
-    if waves:
-        extra = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"wrdata sweep.txt {waves}"]
-    return "\n".join([title, *header, *body[:end], *extra, *body[end:]]) + "\n"
-
-
-def run(folder: Path, text: str, outputs: tuple[str, ...] = ()) -> tuple[str, dict[str, float]]:
-    log = spice.run(folder, text, list(outputs))
-    return log, figures(log, str(folder / "run.out"))
-
-
-def read_waves(path: Path) -> dict[str, list[float]]:
-    head, *rows = path.read_text().splitlines()
-    columns = list(zip(*[[float(x) for x in row.split()] for row in rows]))
-    return {name.lower(): list(column) for name, column in zip(head.split(), columns)}
-
-
-def sweep_points(vdd: float) -> list[float]:
-    """0 to VDD in 0.05 V steps, VDD itself the last point."""
-    d = [k * STEP for k in range(math.floor(vdd / STEP + 1e-9) + 1)]
-    return d if d[-1] > vdd - 1e-9 else d + [vdd]
+    return floatbench.deck(DECK, header, waves)
 
 
 # parsing the printed figures
@@ -138,27 +107,6 @@ def stand_in(loads, moved=()) -> str:
         copies.append(line)
     load0, load1 = (f"{a} + {b} * V(D) + {p} * {BUMP}" for a, b, p in loads)
     return STAND_IN.format(copies="\n".join(copies), load0=load0, load1=load1)
-
-
-def expected(loads, vdd: float) -> dict[str, float]:
-    found = {}
-    for state, (a, b, p) in enumerate(loads):
-        current = [a + b * d + p * max(0.0, 1 - abs(d - 0.5) / 0.05) for d in sweep_points(vdd)]
-        found[f"vddr_max_{state}_na"] = max(current)
-        found[f"excess_{state}_na"] = max(current) - min(current[0], current[-1])
-    found["excess_na"] = max(found["excess_0_na"], found["excess_1_na"])
-    found["vddr_max_na"] = max(found["vddr_max_0_na"], found["vddr_max_1_na"])
-    return found
-
-
-LOADS = {
-    # one state rises to its D = VDD end, the other falls to it and peaks at the bump
-    "bump_in_state1": ((1.0, 0.5, 0.0), (2.0, -1.0, 3.0)),
-    "bump_in_state0": ((2.0, -1.0, 3.0), (1.0, 0.5, 0.0)),
-    # the state with the larger current has the smaller excess
-    "flat_high_state0": ((10.0, 0.0, 0.0), (1.0, 0.0, 2.0)),
-    "flat_high_state1": ((1.0, 0.0, 2.0), (10.0, 0.0, 0.0)),
-}
 
 
 @pytest.mark.parametrize("vdd", [1.2, 1.08])

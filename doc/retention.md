@@ -164,6 +164,6 @@ its value all the same, and Q stays behind the iso cell.
 Hand checks (tests/test_retention_hand.py, tt): VDDV in sleep against the switch's off
 current and the flop's current into VDDV across the load (within 1%); the least SAVE pulse
 against a plain sweep of the width in 20 ps steps (within a step and a search step);
-RESTORE to Q against a deck of the restore path written out by hand (within 10%); the
+RESTORE to Q against a deck that lists the restore path's devices one by one (within 10%); the
 sleep current against the sum of the 38 VDDR stages' leakages, each in an operating point
 of its own (within 15%).
