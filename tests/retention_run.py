@@ -18,7 +18,7 @@ CELLS = (REPO / "spice" / "bl_hdrsw_x2.spice", REPO / "spice" / "bl_iso_and_x1.s
 # the sequence's figures, all that sequence_only prints; restore_to_q_ps too, only when both
 # values were kept
 SEQUENCE = ("kept_states", "vddv_woken_pct")
-# the sleep's operating points, after the sequence
+# the sleep's operating point, after the sequence
 SLEEP = ("sleep_vddr_na", "vddv_floor_mv")
 # only when both values were kept
 SEARCHES = ("save_least_ps", "restore_least_ps")

@@ -43,9 +43,10 @@ class Sizes:
     inv_p: int = 420
 
 
+# the sizing's choice ("The retention flop", section "Sizes"): W's driver is the least of the
+# three tried whose least SAVE pulse at ss is within 0.6 of the stated 1 ns; the restore TG's
+# NMOS is as wide as BQ's inverter's, so that the inverter sets the restore's pace
 SIZES = Sizes()
-
-LIBERTY = {"pg_types": {"VDDR": "backup_power", "VDDV": "primary_power", "VSS": "primary_ground"}}
 
 
 def saveb(k: int) -> str:
