@@ -44,7 +44,16 @@ one core) and the float deck, and its faults check the new save_restore_swap (33
 trial). A clean-clone run of commit "bl_rdff_r4_x1 as a circuit" was stopped after its
 cells stage to change the configuration: setup 28 s, pytest with the retention bench at
 ss beside it 374 s, oracle 134 s, upset 148 s, rules-probe 27 s, place 54 s, cells 3 s.
-The whole run with these stages is measured in the next run of this table.
+A clean-clone run of commit "rdff: the sizes' choice stated where they are set" (77718a2)
+on 2026-12-21, pinned to cores 2 and 3 and timed as one whole process, did not end within
+the hour: the timer stopped it at 3,600 s while signoff's faults check ran. Its stages:
+setup 33 s, pytest 348 s (two processes), oracle 148 s, upset 143 s, rules-probe 25 s,
+place 57 s, cells 3 s, lib 644 s, compare 40 s, block 275 s; inside signoff, spec 1,504 s
+beside arcs 1,027 s. The retention bench ran 173 s at tt and 286 s at ss in spec, two
+thirds of it the searches of the least pulses. place, lib and block, which did not change,
+ran 15 to 46% slower than in the run of 0da2bae, so the machine was slower that day too;
+even so the flop's stages alone would have pushed the run of 0da2bae near the hour. The
+run is a listed miss (signoff/pending, case:ci_over_an_hour) until a run ends within it.
 
 signoff is now the longest stage, and the strikes inside it the longest part of it. The block stage is mostly
 ORFS. In the second of the earlier runs its own stage times add up to 101 s: detailed routing 44 s, global routing
