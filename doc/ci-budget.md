@@ -52,8 +52,9 @@ place 57 s, cells 3 s, lib 644 s, compare 40 s, block 275 s; inside signoff, spe
 beside arcs 1,027 s. The retention bench ran 173 s at tt and 286 s at ss in spec, two
 thirds of it the searches of the least pulses. place, lib and block, which did not change,
 ran 15 to 46% slower than in the run of 0da2bae, so the machine was slower that day too;
-even so the flop's stages alone would have pushed the run of 0da2bae near the hour. The
-run is a listed miss (signoff/pending, case:ci_over_an_hour) until a run ends within it.
+by an estimate from these figures (about 100 s more pytest, 460 s of retention runs in spec
+and 80 s of the new fault), the flop's stages alone would have brought the run of 0da2bae
+to about 58 minutes on its own day. The run is a listed miss (signoff/pending, case:ci_over_an_hour) until a run ends within it.
 
 signoff is now the longest stage, and the strikes inside it the longest part of it. The block stage is mostly
 ORFS. In the second of the earlier runs its own stage times add up to 101 s: detailed routing 44 s, global routing
