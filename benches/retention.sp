@@ -14,8 +14,10 @@ retention: bl_rdff_r4_x1 saves, sleeps behind bl_hdrsw_x2, wakes and restores, b
 *   99 ns          CLK pulse with D = !V: the slave woke at random, and Q = !V again (read at
 *                  101.5 ns)
 *   102 ns         RESTORE pulse; ISO falls at 105 ns; Q, Y and the balloon read at 108 ns
-* SAVE and RESTORE pulses are 1 ns, the stated pulses, and every edge 50 ps. Operating points
-* give the sleep's steady state, and two searches find the least pulses.
+* SAVE and RESTORE pulses are 1 ns, the stated pulses, and every edge 50 ps. The first operating
+* point takes SLEEP's and ISO's dc values, so the run starts asleep and VDDV comes up through
+* the switch in its first nanosecond. An operating point gives the sleep's steady state, and
+* two searches find the least pulses.
 xff0 d0 clk save restore q0 vddr0 vddv0 0 bl_rdff_r4_x1
 xff1 d1 clk save restore q1 vddr1 vddv1 0 bl_rdff_r4_x1
 xsw0 sleep ack0 vddr vddv0 0 bl_hdrsw_x2

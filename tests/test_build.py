@@ -101,3 +101,11 @@ def test_commands_not_built_yet_fail(capsys, cmd):
     assert cli.main([cmd, "anything"]) != 0
     assert "not built yet" in capsys.readouterr().err
 
+
+
+def test_the_makefiles_drawn_cells_are_the_librarys():
+    text = (REPO / "Makefile").read_text()
+    drawn = [line for line in text.splitlines() if line.startswith("DRAWN := ")]
+    assert len(drawn) == 1
+    assert drawn[0].split(":=")[1].split() == list(library.CELLS)
+    assert not set(drawn[0].split(":=")[1].split()) & set(library.CIRCUITS)
