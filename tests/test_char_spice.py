@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -270,3 +271,27 @@ def test_netlist_of_another_cell_or_ports_raises(tmp_path, text, why):
 def test_run_names_the_whole_error_line(tmp_path):
     with pytest.raises(RunError, match=r"run.sp: Error: .*nokit"):
         spice.run(tmp_path / "run", GOOD.replace("v(a)", "v(a) v(nokit)"), ["out.txt"])
+
+
+PRINTED = "excess_na = 1.000000e+00\nheld_states = 2.000000e+00\n"
+
+
+def test_printed_figures_parse():
+    assert spice.printed(PRINTED, ("excess_na", "held_states"), "run.out") == {"excess_na": 1.0, "held_states": 2.0}
+
+
+def test_a_printed_figure_missing_is_an_error():
+    with pytest.raises(BlstashError, match=r"run.out: held_states printed 0 times"):
+        spice.printed(PRINTED.replace("held_states = 2.000000e+00\n", ""), ("held_states",), "run.out")
+
+
+@pytest.mark.parametrize("value", ["8.2e-02 na", "nan", "", "1.0e+00e", "inf"])
+def test_a_garbled_printed_figure_is_an_error(value):
+    log = PRINTED.replace("excess_na = 1.000000e+00", f"excess_na = {value}")
+    with pytest.raises(BlstashError, match=rf"run.out: excess_na = '{re.escape(value)}' is not a number"):
+        spice.printed(log, ("excess_na",), "run.out")
+
+
+def test_a_figure_printed_twice_is_an_error():
+    with pytest.raises(BlstashError, match="run.out: excess_na printed 2 times"):
+        spice.printed(PRINTED + "excess_na = 2.0\n", ("excess_na",), "run.out")

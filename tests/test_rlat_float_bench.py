@@ -10,7 +10,6 @@ from blstash import balloon as bl
 from blstash import schematic
 from blstash.cells import rlat
 from blstash.char import spice
-from blstash.errors import BlstashError
 
 import floatbench
 from floatbench import LOADS, LOST_NA, NAMES, expected, figures, read_waves, run
@@ -27,31 +26,13 @@ def deck(header: list[str], waves: str = "") -> str:
     return floatbench.deck(DECK, header, waves)
 
 
-# parsing the printed figures
+# the printed figures, by name (spice.printed's errors: tests/test_char_spice.py)
 
 LOG = "\n".join(f"{name} = 1.000000e+00" for name in NAMES) + "\n"
 
 
 def test_figures_parse():
     assert figures(LOG, "run.out") == dict.fromkeys(NAMES, 1.0)
-
-
-def test_a_missing_figure_is_an_error():
-    log = LOG.replace("held_states = 1.000000e+00\n", "")
-    with pytest.raises(BlstashError, match=r"run.out: held_states printed 0 times"):
-        figures(log, "run.out")
-
-
-@pytest.mark.parametrize("value", ["8.2e-02 na", "nan", "", "1.0e+00e"])
-def test_a_garbled_figure_is_an_error(value):
-    log = LOG.replace("excess_na = 1.000000e+00", f"excess_na = {value}")
-    with pytest.raises(BlstashError, match=rf"run.out: excess_na = '{re.escape(value)}' is not a number"):
-        figures(log, "run.out")
-
-
-def test_a_figure_printed_twice_is_an_error():
-    with pytest.raises(BlstashError, match="run.out: vddr_max_na printed 2 times"):
-        figures(LOG + "vddr_max_na = 2.0\n", "run.out")
 
 
 # the deck's wiring
