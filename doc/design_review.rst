@@ -53,10 +53,9 @@ Findings of the plan's reviews
      - retention_kept/schematic in the signoff run (the retention bench on the flop's
        schematic at tt and ss): both values kept; VDDV in sleep 0.020 and 0.488 mV with the load
        (``tests/test_retention_hand.py``: the switch's off current and the flop's own
-       current into VDDV against the load). Without the load VDDV rests mid-rail, as the
-       finding said: 473 mV at tt with the flop holding 1 by the hand check's crossing,
-       which no bench prints yet (``case:retention_vddv_floor_without_load``). The drawn
-       flop: ``blstash:spec:retention_kept``.
+       current into VDDV against the load). Without the load no bench here measures VDDV's
+       level (``case:retention_vddv_floor_without_load``). The drawn flop:
+       ``blstash:spec:retention_kept``.
    * - R4
      - Retention bench passes without a working restore
      - A slave that keeps its state at a few hundred mV of VDDV gives Q = saved with

@@ -155,8 +155,8 @@ where the TGs leak from the balloon nodes that hold 1.
 
 Without the load VDDV does not fall to 0: the switch's off current and the current the
 flop itself passes from VDDR into VDDV (about 140 pA at tt holding 1, through the write TGs
-and the restore TG) hold it at 473 mV at tt with the flop holding 1 and 54 mV holding 0, by
-the crossing of the two currents in tests/test_retention_hand.py. The bench does not print
+and the restore TG) hold it up. No bench here measures its level, and the crossing of the two
+currents in tests/test_retention_hand.py does not give it. The bench does not print
 it: an operating point there returns either balloon state (review S5 in "Design review
 table"; signoff/pending, case:retention_vddv_floor_without_load). The balloon on VDDR keeps
 its value all the same, and Q stays behind the iso cell.
