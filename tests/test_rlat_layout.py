@@ -10,6 +10,8 @@ from blstash.canvas import nm
 from blstash.cells import rlat
 from blstash.errors import BlstashError
 
+import gdsfiles
+
 CELL = "bl_rlat_r2_x1"
 
 
@@ -252,25 +254,6 @@ def _labelled(ly, layer, net):
     return [p for p in _region(ly, layer).each() if any(p.inside(kdb.Point(d.x, d.y)) for d in at)]
 
 
-def _rail_nets(ly):
-    """The nets of the bottom VSS, VDDV and top VSS rails, traced through Metal1, Via1 and
-    Metal2 only."""
-    import klayout.db as kdb
-    top = ly.top_cell()
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    layers = {}
-    for name in ("Metal1", "Via1", "Metal2"):
-        index = ly.find_layer(*tech.layer(name))
-        layers[name] = l2n.make_layer(name) if index is None else l2n.make_polygon_layer(index, name)
-        l2n.connect(layers[name])
-    l2n.connect(layers["Metal1"], layers["Via1"])
-    l2n.connect(layers["Via1"], layers["Metal2"])
-    l2n.extract_netlist()
-    x = rlat.plan(2).width // 2
-    ys = (0, template.row_h(), template.cell_h())
-    return [l2n.probe_net(layers["Metal1"], kdb.Point(x, y)).cluster_id for y in ys]
-
-
 def test_vss_strap_joins_the_rails(gds):
     import klayout.db as kdb
     ly = kdb.Layout()
@@ -287,7 +270,7 @@ def test_vss_strap_joins_the_rails(gds):
     assert vias.count() == 2 and (vias - rails).is_empty()
     assert {v.bbox().center().y for v in vias.each()} == {0, h}
 
-    bottom, vddv, top = _rail_nets(ly)
+    bottom, vddv, top = gdsfiles.rail_nets(ly)
     assert bottom == top and vddv != bottom
 
 
@@ -300,7 +283,7 @@ def test_the_rails_are_apart_without_the_strap(gds):
     rest = kdb.Region(shapes) - kdb.Region(strap)
     shapes.clear()
     shapes.insert(rest)
-    bottom, _, top = _rail_nets(ly)
+    bottom, _, top = gdsfiles.rail_nets(ly)
     assert bottom != top
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from blstash import library, rules, schematic, tech, views
+from blstash import library, rules, schematic, tech, template, views
 from blstash.cells import iso
 from blstash.errors import BlstashError
 from blstash.netlist import Netlist
@@ -405,3 +405,39 @@ def test_every_signal_pin_leaves_a_metal2_pitch_and_a_margin_on_metal1(cell):
     for pin in pins:
         rects = _lef_rects(text, pin)["Metal1"]
         assert max(x1 - x0 for x0, _, x1, _ in rects) >= need, f"{cell} pin {pin}"
+
+
+# a row places VSS on both outer rails, and the LEF's one VSS port tells the router that
+# the cell joins them
+RAILS_APART = {"bl_iso_and_x1": "listed miss case:iso_and_vss_rails in signoff/pending"}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.xfail(reason=RAILS_APART[c], strict=True))
+                                  if c in RAILS_APART else c for c in sorted(library.CELLS)])
+def test_vss_rails_are_one_net_in_the_cells_metal(cell, tmp_path):
+    gds = tmp_path / f"{cell}.gds"
+    library.CELLS[cell].layout().write_gds(gds)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    bottom, vddv, top = gdsfiles.rail_nets(ly)
+    assert vddv != bottom
+    assert bottom == top
+
+
+def test_rail_nets_of_a_cell_without_an_outline_fails(tmp_path):
+    path = gdsfiles.write(tmp_path / "nokit_cell.gds", "nokit_cell", [("Metal1", (0, -220, 960, 220))])
+    ly = kdb.Layout()
+    ly.read(str(path))
+    with pytest.raises(ValueError, match="no outline"):
+        gdsfiles.rail_nets(ly)
+
+
+def test_rail_nets_of_a_cell_without_a_rail_fails(tmp_path):
+    h = template.cell_h()
+    path = gdsfiles.write(tmp_path / "nokit_cell.gds", "nokit_cell", [("Metal1", (0, -220, 960, 220))],
+                          outline=(0, 0, 960, h))
+    ly = kdb.Layout()
+    ly.read(str(path))
+    with pytest.raises(ValueError, match="no Metal1 rail"):
+        gdsfiles.rail_nets(ly)
+
