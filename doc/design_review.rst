@@ -475,13 +475,19 @@ Findings on the header switch
        ``signoff/pending`` as ``brief:liberty:bl_hdrsw_x2_sleep_leakage`` (a 'tool:' row).
    * - H2
      - No check bounds the switch's current density
-     - Into 10 pF the wake draws up to 6.46 mA at tt through drain columns 0.16 um wide and
+     - Into 10 pF the wake draws up to 6.45 mA at tt through drain columns 0.16 um wide and
        the 0.44 um VDDV rail, and the steady current at 50 mV is about 0.8 mA at tt; no
        check here reads the kit's current-density limits for Metal1.
      - medium
      - Not fixed yet: the limits must come from the kit, and the block's own VDDV grid
        sets the steady current of each switch.
      - ``case:hdrsw_current_density`` in ``signoff/pending``.
+   * - H3
+     - The switch's upper VSS rail reached VSS through the substrate alone
+     - With both rails at VSS, as in a row, SLEEP_ACK fell up to 52% sooner than Liberty.
+     - serious
+     - A Metal2 VSS strap joins the rails inside the cell.
+     - ``tests/test_views.py``; ``tests/test_hdrsw_estimate.py``.
 
 Findings on the drawn latch
 ---------------------------

@@ -14,6 +14,8 @@ from blstash.cells import hdrsw
 from blstash.errors import BlstashError
 from blstash.leaves.header import bar_h, fingers, stack
 
+import gdsfiles
+
 REPO = Path(__file__).resolve().parents[1]
 BLSTASH = REPO / ".venv" / "bin" / "blstash"
 PORTS = ("SLEEP", "SLEEP_ACK", "VDDR", "VDDV", "VSS")
@@ -167,6 +169,79 @@ def test_the_cell_needs_its_sites(monkeypatch, sites, fails):
             hdrsw.layout()
     else:
         hdrsw.layout()
+
+
+def test_vss_strap_stands_right_of_the_pins_inside_the_rails(cell):
+    straps = [box for net, layer, box in cell.pins if (net, layer) == ("VSS", "Metal2")]
+    assert len(straps) == 1
+    x0, y0, x1, y1 = straps[0]
+    bars = max(box[2] for net, _, box in cell.pins if net in ("SLEEP", "SLEEP_ACK"))
+    assert x0 == bars + nm("M2.b")
+    assert x1 - x0 == template.via1_pad()
+    assert (y0, y1) == template.stripe_y()
+    vias = _region(cell, "Via1") & kdb.Region(kdb.Box(*straps[0]))
+    assert vias.count() == 2
+
+
+# the VSS strap's drawer, on a bare canvas 20 sites wide
+
+STRAP_X, STRAP_W = 5000, 20 * template.site_w()
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_vss_strap_keeps_m2b_from_other_metal2(side):
+    b, p = nm("M2.b"), template.via1_pad()
+    for gap in (b, b - grid_nm()):
+        cv = Canvas("strap")
+        if side == "left":
+            cv.rect("Metal2", STRAP_X - gap - 500, 1000, STRAP_X - gap, 1300)
+        else:
+            cv.rect("Metal2", STRAP_X + p + gap, 1000, STRAP_X + p + gap + 500, 1300)
+        if gap == b:
+            assert template.vss_strap(cv, STRAP_X, STRAP_W)[0] == STRAP_X
+        else:
+            with pytest.raises(BlstashError, match="within M2.b"):
+                template.vss_strap(cv, STRAP_X, STRAP_W)
+
+
+@pytest.mark.parametrize("upper", [False, True])
+def test_vss_strap_tab_keeps_its_gap_from_other_metal1(upper):
+    gap0, p = template.strap_gap(), template.via1_pad()
+    top = template.stripe_y()[0] + p
+    h = template.cell_h()
+    for gap in (gap0, gap0 - grid_nm()):
+        cv = Canvas("strap")
+        y0, y1 = (top + gap, top + gap + 300) if not upper else (h - top - gap - 300, h - top - gap)
+        cv.rect("Metal1", STRAP_X, y0, STRAP_X + p, y1)
+        if gap == gap0:
+            template.vss_strap(cv, STRAP_X, STRAP_W)
+        else:
+            with pytest.raises(BlstashError, match="Metal1 tab"):
+                template.vss_strap(cv, STRAP_X, STRAP_W)
+
+
+def test_vss_strap_needs_room_at_the_side():
+    last = STRAP_W - nm("M2.b") // 2 - template.via1_pad()
+    assert template.vss_strap(Canvas("strap"), last, STRAP_W)[2] == STRAP_W - nm("M2.b") // 2
+    with pytest.raises(BlstashError, match="no room for the VSS strap"):
+        template.vss_strap(Canvas("strap"), last + grid_nm(), STRAP_W)
+
+
+def test_vss_strap_joins_the_rails_of_a_bare_frame(tmp_path):
+    cv = Canvas("nokit_strap")
+    width = template.frame(cv, 20)
+    gds = tmp_path / "strap.gds"
+    cv.write_gds(gds)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    bottom, _, top = gdsfiles.rail_nets(ly)
+    assert bottom != top
+    template.vss_strap(cv, STRAP_X, width)
+    cv.write_gds(gds)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    bottom, vddv, top = gdsfiles.rail_nets(ly)
+    assert bottom == top != vddv
 
 
 def test_frame_mirrors_in_x_and_y():

@@ -441,3 +441,46 @@ def test_rail_nets_of_a_cell_without_a_rail_fails(tmp_path):
     with pytest.raises(ValueError, match="no Metal1 rail"):
         gdsfiles.rail_nets(ly)
 
+
+# Cells in the double rows above and below meet on the shared VSS rail at any site offset,
+# in either orientation. Only Metal2 and Via1 reach that far (the VDDR stripe ends M2.b
+# short of a rail's pad).
+STACKING_MISSES = {("bl_rlat_r2_x1", "bl_rlat_r2_x1"): "listed miss case:rlat_vss_strap_stacking in signoff/pending"}
+
+
+def _stacking_misses(lower: str, upper: str) -> list[str]:
+    regions = {}
+    for cell in (lower, upper):
+        cv = library.CELLS[cell].layout()
+        width = cv.top.bbox_per_layer(cv.layout.layer(*tech.boundary_layer())).width()
+        regions[cell] = width, {layer: kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer(layer)))).merged()
+                                for layer in ("Metal2", "Via1")}
+    h, site, b = template.cell_h(), template.site_w(), round(rules.rule("M2.b") * 1000)
+    a = round(rules.rule("V1.a") * 1000)
+    w_low, low = regions[lower]
+    w_up, up = regions[upper]
+    misses = []
+    for mirror_y in (False, True):
+        for mirror_x in (False, True):
+            for k in range(-(w_up // site), w_low // site + 1):
+                # the upper cell in [h, 2h]: R0 shifted up, or MX about its own middle
+                t = kdb.Trans(0, mirror_y, k * site + (w_up if mirror_x else 0), 2 * h if mirror_y else h)
+                if mirror_x:
+                    t = t * kdb.Trans(kdb.Trans.M90)
+                metal2 = (low["Metal2"] + up["Metal2"].transformed(t)).merged()
+                vias = (low["Via1"] + up["Via1"].transformed(t)).merged()
+                where = f"{upper} at {k} sites, mirror_x={mirror_x}, mirror_y={mirror_y}"
+                if not metal2.space_check(b).is_empty():
+                    misses.append(f"M2.b: {where}")
+                if any((v.bbox().width(), v.bbox().height()) != (a, a) or v.num_points() != 4 for v in vias.each()):
+                    misses.append(f"V1.a: {where}")
+    return misses
+
+
+@pytest.mark.parametrize("lower, upper", [
+    pytest.param(x, y, marks=pytest.mark.xfail(reason=STACKING_MISSES[x, y], strict=True))
+    if (x, y) in STACKING_MISSES else (x, y)
+    for x in sorted(library.CELLS) for y in sorted(library.CELLS)])
+def test_metal2_and_via1_of_cells_in_stacked_double_rows(lower, upper):
+    misses = _stacking_misses(lower, upper)
+    assert not misses, "\n".join(misses[:5])

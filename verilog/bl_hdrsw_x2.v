@@ -14,7 +14,7 @@ module bl_hdrsw_x2 (SLEEP, SLEEP_ACK
 `endif
   assign SLEEP_ACK = SLEEP;
   specify
-    (SLEEP => SLEEP_ACK) = (0.368, 0.446);
+    (SLEEP => SLEEP_ACK) = (0.335, 0.300);
   endspecify
 endmodule
 `endcelldefine

@@ -132,6 +132,37 @@ def stripe_vias(cv, y0: int, y1: int) -> int:
     return n
 
 
+def vss_strap(cv: Canvas, x0: int, width: int) -> tuple[int, int, int, int]:
+    """A Metal2 VSS pin one Via1 pad wide from x0 that joins the two VSS rails inside the
+    cell: it spans the VDDR stripe's height, with a Via1 at each end on a Metal1 tab that
+    rises from the rail. Like the stripe it ends M2.b short of a pad as tall as the rail, so
+    it never meets the Metal2 of a cell in the double row above or below. Returns its box."""
+    import klayout.db as kdb
+    half, h, p = RAIL_W // 2, cell_h(), via1_pad()
+    y0, y1 = stripe_y()
+    box = (x0, y0, x0 + p, y1)
+    # the same strap in a mirrored neighbour then keeps M2.b
+    if box[2] > width - nm("M2.b") // 2:
+        raise BlstashError(f"{cv.name}: no room for the VSS strap between x = {x0} nm and the "
+                           f"cell's side at {width} nm")
+    metal2 = kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer("Metal2"))))
+    if not (kdb.Region(kdb.Box(*box)).sized(nm("M2.b")) & metal2).is_empty():
+        raise BlstashError(f"{cv.name}: the VSS strap at x = {x0} nm lies within M2.b of other Metal2")
+    tabs = [(x0, half, x0 + p, y0 + p), (x0, h - y0 - p, x0 + p, h - half)]
+    rails = kdb.Region([kdb.Box(0, -half, width, half), kdb.Box(0, h - half, width, h + half)])
+    metal1 = kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer("Metal1"))))
+    near = kdb.Region([kdb.Box(*t) for t in tabs]).sized(strap_gap())
+    if not (near & (metal1 - rails)).is_empty():
+        raise BlstashError(f"{cv.name}: a Metal1 tab of the VSS strap at x = {x0} nm lies within "
+                           f"{strap_gap()} nm of other Metal1")
+    cv.pin("VSS", "Metal2", *box)
+    a, xc = nm("V1.a"), x0 + p // 2
+    for tab, yc in zip(tabs, (y0 + p // 2, h - y0 - p // 2)):
+        cv.rect("Metal1", *tab)
+        cv.rect("Via1", xc - a // 2, yc - a // 2, xc + a // 2, yc + a // 2)
+    return box
+
+
 def site_lef() -> str:
     w, h = site_w(), cell_h()
     return (

@@ -220,4 +220,10 @@ def layout() -> Canvas:
         raise BlstashError(f"{NAME}: the island's tie lies less than NW.e inside it")
     cv.rect("NWell", K, sy["activ0"] - nw_c, sx1 + nw_c, H - sy["activ0"] + nw_c)
     cv.rect("NWell", K, well_lo, w - K, H - well_lo)
+
+    # The acknowledge buffer's NMOS have their sources on the upper VSS rail, which the
+    # strap joins to the lower one in the cell's own metal. It stands M2.b right of the pin
+    # bars, so that Metal2 can reach a Via1 anywhere on them.
+    bars = max(box[2] for net, _, box in cv.pins if net in ("SLEEP", "SLEEP_ACK"))
+    template.vss_strap(cv, bars + nm("M2.b"), w)
     return cv

@@ -120,9 +120,9 @@ is used as now drawn, and runs the kit's DRC deck and LVS on the whole block.
 
 From `make block BLOCK_CORES=2` under `taskset -c 4,5` on 2026-12-21
 (`build/block/report.txt` and the flow's logs) and the `signoff run signoff/blstash.toml
---only routed` that followed (every item passes), with the latches in `block/`, the VDDR
-stripe ending M2.b short of the rails' via pads, the latch's VSS strap, and the Liberty
-`make lib` wrote for every cell, the latch's among them.
+--only routed` that followed (every item of the drawn cells passes), with the latches in
+`block/`, the VDDR stripe ending M2.b short of the rails' via pads, the latch's and the
+switch's VSS straps, and the Liberty `make lib` wrote for every cell.
 
 | figure | value |
 |---|---|
@@ -134,12 +134,12 @@ stripe ending M2.b short of the rails' via pads, the latch's VSS strap, and the 
 | switches inserted | 20 (2 straps x 10 double rows) |
 | VDDR pins reached by a via | 33 of 33 |
 | always-on nets checked | 31 |
-| signal and clock wire length | 2,659 um |
-| detailed route | 0 violations after four iterations (32, 5, 4, 0) |
+| signal and clock wire length | 2,665 um |
+| detailed route | 0 violations after four iterations (32, 4, 4, 0) |
 | pin access | every one of 391 pins of the 70 unique instances |
 | routed: DRC (kit deck) | no violation |
 | routed: LVS | 1,850 devices match |
-| `make block` and routed on two cores | 233 s, of which routed 32 s |
+| `make block` and routed on two cores | 236 s, of which routed 37 s |
 
 The switches are 1,597 um2 of the cell area, the latches 784 um2 and the iso cells
 457 um2. Twenty switches in parallel are 3.2 ohm at tt (63.6 ohm each, from the

@@ -114,21 +114,26 @@ tied to the VDDR stripe by a column of seven Via1s. Every finger ends on GatPoly
 above and below. Two inverters drive the lower bar from SLEEP, and two more take SLEEP_ACK
 from the upper bar, which follows the driver only through the fingers. The buffers have
 sg13g2_and2_1's widths (first stage 0.64/0.84 um, second 0.74/1.12 um). All PMOS sit in
-one VDDR island with its own ntap; VDDV supplies no device.
+one VDDR island with its own ntap; VDDV supplies no device. A Metal2 strap in the right
+keep-out column joins the two VSS rails inside the cell, through a Via1 at each end onto a
+Metal1 tab that rises from each rail. The upper pair's NMOS sources then reach the VSS pin
+through 31 ohm of the cell's metal (the extracted resistor network) and not through the
+substrate. Like the VDDR stripe, the strap ends M2.b short of a pad as tall as the rail, so
+it never meets the Metal2 of a cell in the double row above or below.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
 | area (um2) | 79.83 (10.56 x 7.56 um, 22 sites) | | |
-| wiring capacitance (fF) | 12.52 | | |
+| wiring capacitance (fF) | 12.65 | | |
 | on-resistance, 50 mV across, SLEEP = 0 (ohm) | 63.6 | 92.1 | 125 or less |
 | off current into VDDV at 0 V, SLEEP = 1 (nA) | 1.11 | 12.6 | 20 or less |
-| gate to SLEEP_ACK into 3 fF, least of both edges (ps) | 125.2 | 188.6 | 0 or more |
-| SLEEP to SLEEP_ACK into 3 fF, fall / rise (ps) | 258.9 / 295.6 | 388.0 / 434.0 | |
+| gate to SLEEP_ACK into 3 fF, least of both edges (ps) | 94.4 | 155.8 | 0 or more |
+| SLEEP to SLEEP_ACK into 3 fF, fall / rise (ps) | 228.3 / 263.5 | 355.4 / 397.6 | |
 | VDDV wake into 10 pF, SLEEP at VDD/2 to VDDV at 95% (ns) | 2.95 | 4.51 | |
-| largest VDDR current during that wake (mA) | 6.46 | 3.66 | |
+| largest VDDR current during that wake (mA) | 6.45 | 3.66 | |
 
 The wake takes about 1.6 times ron C ln 20, the time a resistor of ron would take: the
-switch starts in saturation, where it passes 6.46 mA at tt against VDD / ron = 18.9 mA,
+switch starts in saturation, where it passes 6.45 mA at tt against VDD / ron = 18.9 mA,
 and the two buffers add their delay. The on-resistance limit leaves 26% in hand at ss.
 
 The on-resistance estimated without the bench: one sg13_lv_pmos of one finger's width, fully on with 50 mV
@@ -146,28 +151,33 @@ switch's 34.2 um, against the bench's off current and the wake's largest current
 
 | corner | off current, estimate / bench (nA) | on current with VDDV at 0, estimate / wake's largest (mA) |
 |---|---|---|
-| tt | 1.12 / 1.11 | 7.01 / 6.46 |
+| tt | 1.12 / 1.11 | 7.01 / 6.45 |
 | ss | 12.63 / 12.62 | 3.92 / 3.66 |
 
-The bench's SLEEP to SLEEP_ACK delays lie within 2.2% of the Liberty tables below,
+The bench's SLEEP to SLEEP_ACK delays lie within 2.4% of the Liberty tables below,
 interpolated at the bench's 60 ps slew and 3 fF (tests/test_hdrsw_estimate.py).
 
 From Liberty, at 96.6 ps input slew and 23.4 fF load:
 
 | figure | tt | ss |
 |---|---|---|
-| SLEEP to SLEEP_ACK delay, rise / fall (ps) | 368.0 / 446.1 | 542.5 / 622.5 |
-| SLEEP_ACK slew, rise / fall (ps) | 116.1 / 282.9 | 172.5 / 347.2 |
-| SLEEP capacitance (fF) | 2.76 | 2.66 |
+| SLEEP to SLEEP_ACK delay, rise / fall (ps) | 334.8 / 300.2 | 505.1 / 464.5 |
+| SLEEP_ACK slew, rise / fall (ps) | 103.9 / 81.1 | 160.6 / 132.8 |
+| SLEEP capacitance (fF) | 2.77 | 2.67 |
 | leakage, SLEEP = 0 / SLEEP = 1 (pW) | 819.0 / 201.3 | 1339.1 / 978.2 |
 
 Liberty's leakage is taken with VDDV held at VDD, as signoff's check of it takes it, so it
 leaves out the switch's own off current into a collapsed VDDV; that current is the off
-current above (signoff/pending, brief:liberty:bl_hdrsw_x2_sleep_leakage). SLEEP_ACK falls
-slowly because it follows the gate, whose 34.2 um of PMOS the second inverter discharges.
+current above (signoff/pending, brief:liberty:bl_hdrsw_x2_sleep_leakage). Both edges of
+SLEEP_ACK come after the gate's, by at least the gate-to-SLEEP_ACK figure above. The
+Liberty is taken on the cell alone, and it also holds in a row, where the follow-pins hold
+both VSS rails: with every piece of VSS tied to the pin through 0.5 ohm, the delays and
+slews of SLEEP to SLEEP_ACK lie within 2.1% of the tables at three of their points (96.6,
+174 and 640.8 ps into 23.4, 39 and 108 fF) at tt and ss, and within 0.6 ps without the tie
+(tests/test_hdrsw_estimate.py).
 
-Runs, all on 2026-12-20, at commit "hdrsw_x2 bench: SLEEP_ACK loaded by 3 fF, about the next
-switch's SLEEP":
+Runs, all on 2026-12-21, at commit "bl_hdrsw_x2: a Metal2 strap joins the two VSS rails
+inside the cell; its views and Liberty rebuilt":
 
 | figures | run |
 |---|---|
