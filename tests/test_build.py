@@ -96,13 +96,6 @@ def test_pdk_root_without_the_kit_is_named(tmp_path):
     assert not (tmp_path / "out" / "gds").exists()
 
 
-@pytest.mark.parametrize("cmd", sorted(cli.NOT_BUILT))
-def test_commands_not_built_yet_fail(capsys, cmd):
-    assert cli.main([cmd, "anything"]) != 0
-    assert "not built yet" in capsys.readouterr().err
-
-
-
 def test_the_makefiles_drawn_cells_are_the_librarys():
     text = (REPO / "Makefile").read_text()
     drawn = [line for line in text.splitlines() if line.startswith("DRAWN := ")]

@@ -7,8 +7,6 @@ from pathlib import Path
 
 from .errors import BlstashError
 
-NOT_BUILT: dict[str, str] = {}
-
 
 def _block_check(args) -> int:
     import tempfile
@@ -427,9 +425,6 @@ def main(argv: list[str] | None = None) -> int:
     sp.add_argument("cell", help="a drawn balloon cell (bl_rlat_r2_x1)")
     sp.add_argument("--gds", help="this GDS in place of OUT/gds/CELL.gds")
     sp.add_argument("--out", default="build/", help="out/spacing/CELL.txt")
-    for cmd, what in NOT_BUILT.items():
-        s = sub.add_parser(cmd, help=f"not built yet: {what}")
-        s.add_argument("rest", nargs=argparse.REMAINDER)
     args = p.parse_args(argv)
     try:
         if args.cmd == "build":
@@ -448,7 +443,7 @@ def main(argv: list[str] | None = None) -> int:
             return _spacing(args)
         if args.cmd == "place":
             return _place(args)
-        raise BlstashError(f"{args.cmd}: not built yet ({NOT_BUILT[args.cmd]}; signoff/pending)")
+        raise BlstashError(f"{args.cmd}: no handler for this command")
     except BlstashError as e:
         print(f"blstash: error: {e}", file=sys.stderr)
         return 2
