@@ -132,6 +132,18 @@ def stripe_vias(cv, y0: int, y1: int) -> int:
     return n
 
 
+def strap_room(cv: Canvas, box: tuple[int, int, int, int], width: int) -> None:
+    """A vertical Metal2 VSS strap's box keeps M2.b from the cell's other Metal2 and half of
+    it from the cell's right side, so that the same strap in a mirrored neighbour keeps M2.b."""
+    import klayout.db as kdb
+    if box[2] > width - nm("M2.b") // 2:
+        raise BlstashError(f"{cv.name}: no room for the VSS strap between x = {box[0]} nm and the "
+                           f"cell's side at {width} nm")
+    metal2 = kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer("Metal2"))))
+    if not (kdb.Region(kdb.Box(*box)).sized(nm("M2.b")) & metal2).is_empty():
+        raise BlstashError(f"{cv.name}: the VSS strap at x = {box[0]} nm lies within M2.b of other Metal2")
+
+
 def vss_strap(cv: Canvas, x0: int, width: int) -> tuple[int, int, int, int]:
     """A Metal2 VSS pin one Via1 pad wide from x0 that joins the two VSS rails inside the
     cell: it spans the VDDR stripe's height, with a Via1 at each end on a Metal1 tab that
@@ -141,13 +153,7 @@ def vss_strap(cv: Canvas, x0: int, width: int) -> tuple[int, int, int, int]:
     half, h, p = RAIL_W // 2, cell_h(), via1_pad()
     y0, y1 = stripe_y()
     box = (x0, y0, x0 + p, y1)
-    # the same strap in a mirrored neighbour then keeps M2.b
-    if box[2] > width - nm("M2.b") // 2:
-        raise BlstashError(f"{cv.name}: no room for the VSS strap between x = {x0} nm and the "
-                           f"cell's side at {width} nm")
-    metal2 = kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer("Metal2"))))
-    if not (kdb.Region(kdb.Box(*box)).sized(nm("M2.b")) & metal2).is_empty():
-        raise BlstashError(f"{cv.name}: the VSS strap at x = {x0} nm lies within M2.b of other Metal2")
+    strap_room(cv, box, width)
     tabs = [(x0, half, x0 + p, y0 + p), (x0, h - y0 - p, x0 + p, h - half)]
     rails = kdb.Region([kdb.Box(0, -half, width, half), kdb.Box(0, h - half, width, h + half)])
     metal1 = kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer("Metal1"))))

@@ -465,16 +465,9 @@ def layout(recover: int = 2) -> Canvas:
 def vss_strap(cv: Canvas, x0: int, width: int) -> tuple[int, int, int, int]:
     """A Metal2 VSS pin one Via1 pad wide from x0, across both VSS rails to their outer
     edges, with a Via1 on each rail. Returns its box."""
-    import klayout.db as kdb
     half, h, p = template.RAIL_W // 2, template.cell_h(), template.via1_pad()
     box = (x0, -half, x0 + p, h + half)
-    # the same strap in a mirrored neighbour then keeps M2.b
-    if box[2] > width - nm("M2.b") // 2:
-        raise BlstashError(f"{cv.name}: no room for the VSS strap between x = {x0} nm and the "
-                           f"cell's side at {width} nm")
-    metal2 = kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer("Metal2"))))
-    if not (kdb.Region(kdb.Box(*box)).sized(nm("M2.b")) & metal2).is_empty():
-        raise BlstashError(f"{cv.name}: the VSS strap at x = {x0} nm lies within M2.b of other Metal2")
+    template.strap_room(cv, box, width)
     cv.pin("VSS", "Metal2", *box)
     a, xc = nm("V1.a"), x0 + p // 2
     for yc in (0, h):
