@@ -483,10 +483,10 @@ Findings on the header switch
        sets the steady current of each switch.
      - ``case:hdrsw_current_density`` in ``signoff/pending``.
    * - H3
-     - The switch's upper VSS rail reached VSS through the substrate alone
+     - The switch's upper VSS rail met VSS only through the substrate
      - With both rails at VSS, as in a row, SLEEP_ACK fell up to 52% sooner than Liberty.
      - serious
-     - A Metal2 VSS strap joins the rails inside the cell.
+     - A Metal2 VSS strap joins the rails.
      - ``tests/test_views.py``; ``tests/test_hdrsw_estimate.py``.
 
 Findings on the drawn latch

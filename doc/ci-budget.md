@@ -54,7 +54,17 @@ thirds of it the searches of the least pulses. place, lib and block, which did n
 ran 15 to 46% slower than in the run of 0da2bae, so the machine was slower that day too;
 by an estimate from these figures (about 100 s more pytest, 460 s of retention runs in spec
 and 80 s of the new fault), the flop's stages alone would have brought the run of 0da2bae
-to about 58 minutes on its own day. The run is a listed miss (signoff/pending, case:ci_over_an_hour) until a run ends within it.
+to about 58 minutes on its own day.
+
+A clean-clone run of commit "template.strap_room: the room and M2.b checks that both VSS
+strap drawers make, written once" (1ec105a) on 2026-12-21, pinned to cores 0 and 1 with an
+empty HOME and timed as one whole process, passed in 4,174 s (69.6 minutes). Its stages:
+setup 26 s, pytest 330 s, oracle 126 s, upset 143 s, rules-probe 26 s, place 51 s, cells
+3 s, lib 605 s, compare 35 s, block 245 s, signoff 2,585 s. Inside signoff, spec took
+1,464 s beside arcs 1,473 s, and faults 1,110 s after them. The switch's new tests (its
+rails with the upper one tied, twelve short runs) add about 30 s of one core to pytest. The
+run is a listed miss (signoff/pending, case:ci_over_an_hour) until a run ends within the
+hour.
 
 signoff is now the longest stage, and the strikes inside it the longest part of it. The block stage is mostly
 ORFS. In the second of the earlier runs its own stage times add up to 101 s: detailed routing 44 s, global routing
