@@ -170,6 +170,18 @@ def tie_vss(text: str) -> str:
     return text.replace(".ends", ties + ".ends")
 
 
+def within_arcs(got: float, want: float) -> bool:
+    """Within 5% or 2 ps, as signoff's arcs check holds a table entry (ps)."""
+    return abs(got - want) <= max(0.05 * want, 2.0)
+
+
+@pytest.mark.parametrize("got, want, ok", [
+    (105.0, 100.0, True), (105.1, 100.0, False), (94.9, 100.0, False),
+    (12.0, 10.0, True), (12.1, 10.0, False), (7.9, 10.0, False)])
+def test_within_arcs_at_its_limits(got, want, ok):
+    assert within_arcs(got, want) == ok
+
+
 def test_tie_vss_joins_every_piece():
     text = ".subckt c A VSS\nR1 VSS__n1 VSS__t2 10\nM1 A A VSS__t2 VSS__n1 n\n.ends\n"
     tied = tie_vss(text)
@@ -205,6 +217,6 @@ def test_sleep_ack_matches_the_liberty_with_both_rails_at_vss(extracted, corner,
             i = list(table.index("index_1")).index(slew)
             j = list(table.index("index_2")).index(load)
             want, got = table.table()[i, j] * 1e3, figures[f"{name}_ps"]
-            if abs(got - want) > max(0.05 * want, 2.0):
+            if not within_arcs(got, want):
                 misses.append(f"{name} at {slew} ns, {load} pF: {got:.1f} ps, Liberty {want:.1f} ps")
     assert not misses, "\n".join(misses)

@@ -448,17 +448,23 @@ def test_rail_nets_of_a_cell_without_a_rail_fails(tmp_path):
 STACKING_MISSES = {("bl_rlat_r2_x1", "bl_rlat_r2_x1"): "listed miss case:rlat_vss_strap_stacking in signoff/pending"}
 
 
-def _stacking_misses(lower: str, upper: str) -> list[str]:
-    regions = {}
-    for cell in (lower, upper):
-        cv = library.CELLS[cell].layout()
-        width = cv.top.bbox_per_layer(cv.layout.layer(*tech.boundary_layer())).width()
-        regions[cell] = width, {layer: kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer(layer)))).merged()
-                                for layer in ("Metal2", "Via1")}
+def _row_metal(cell: str) -> tuple[int, dict[str, kdb.Region]]:
+    """A row cell's width and its merged Metal2 and Via1."""
+    cv = library.CELLS[cell].layout()
+    outline = cv.top.bbox_per_layer(cv.layout.layer(*tech.boundary_layer()))
+    if outline.empty():
+        raise ValueError(f"{cell}: no outline")
+    return outline.width(), {layer: kdb.Region(cv.top.shapes(cv.layout.layer(*tech.layer(layer)))).merged()
+                             for layer in ("Metal2", "Via1")}
+
+
+def _stacking_misses(low: tuple[int, dict], up: tuple[int, dict]) -> list[str]:
+    """Where the upper cell, in the double row above the lower one at any site offset and
+    flip, brings Metal2 within M2.b of the lower cell's or makes a Via1 that is no V1.a
+    square."""
     h, site, b = template.cell_h(), template.site_w(), round(rules.rule("M2.b") * 1000)
     a = round(rules.rule("V1.a") * 1000)
-    w_low, low = regions[lower]
-    w_up, up = regions[upper]
+    (w_low, low), (w_up, up) = low, up
     misses = []
     for mirror_y in (False, True):
         for mirror_x in (False, True):
@@ -469,7 +475,7 @@ def _stacking_misses(lower: str, upper: str) -> list[str]:
                     t = t * kdb.Trans(kdb.Trans.M90)
                 metal2 = (low["Metal2"] + up["Metal2"].transformed(t)).merged()
                 vias = (low["Via1"] + up["Via1"].transformed(t)).merged()
-                where = f"{upper} at {k} sites, mirror_x={mirror_x}, mirror_y={mirror_y}"
+                where = f"at {k} sites, mirror_x={mirror_x}, mirror_y={mirror_y}"
                 if not metal2.space_check(b).is_empty():
                     misses.append(f"M2.b: {where}")
                 if any((v.bbox().width(), v.bbox().height()) != (a, a) or v.num_points() != 4 for v in vias.each()):
@@ -482,5 +488,42 @@ def _stacking_misses(lower: str, upper: str) -> list[str]:
     if (x, y) in STACKING_MISSES else (x, y)
     for x in sorted(library.CELLS) for y in sorted(library.CELLS)])
 def test_metal2_and_via1_of_cells_in_stacked_double_rows(lower, upper):
-    misses = _stacking_misses(lower, upper)
+    misses = _stacking_misses(_row_metal(lower), _row_metal(upper))
     assert not misses, "\n".join(misses[:5])
+
+
+# made-up cells one site wide: the lower one's Metal2 reaches past its top rail by `reach`,
+# the upper one's stands 430 nm (the VDDR stripe's end) inside both of its rails
+
+def _made_up(metal2=(), vias=()) -> tuple[int, dict]:
+    return template.site_w(), {"Metal2": kdb.Region([kdb.Box(*b) for b in metal2]).merged(),
+                               "Via1": kdb.Region([kdb.Box(*b) for b in vias]).merged()}
+
+
+@pytest.mark.parametrize("reach, fails", [(220, False), (225, True)])
+def test_stacking_metal2_just_past_m2b_is_a_miss(reach, fails):
+    h, end = template.cell_h(), round(rules.rule("M2.b") * 1000) + 220
+    low = _made_up(metal2=[(0, h - 1000, 290, h + reach)])
+    up = _made_up(metal2=[(0, end, 290, h - end)])
+    assert bool(_stacking_misses(low, up)) == fails
+    assert bool(_stacking_misses(up, low)) == fails
+
+
+@pytest.mark.parametrize("shift, fails", [(0, False), (100, True)])
+def test_stacking_vias_that_overlap_in_part_are_a_miss(shift, fails):
+    h, a = template.cell_h(), round(rules.rule("V1.a") * 1000)
+    # both on the shared rail's centre line; in a one-site cell every flip keeps them over
+    # each other, so only a shift makes them overlap in part
+    low = _made_up(vias=[(145, h - a // 2, 145 + a, h + a // 2)])
+    up = _made_up(vias=[(145 + shift, -(a // 2), 145 + shift + a, a // 2)])
+    misses = _stacking_misses(low, up)
+    assert bool(misses) == fails
+    assert all(m.startswith("V1.a") for m in misses)
+
+
+def test_row_metal_of_a_cell_without_an_outline_fails(monkeypatch):
+    from blstash.canvas import Canvas
+    bare = type("Bare", (), {"layout": staticmethod(lambda: Canvas("nokit_cell"))})
+    monkeypatch.setitem(library.CELLS, "nokit_cell", bare)
+    with pytest.raises(ValueError, match="no outline"):
+        _row_metal("nokit_cell")
