@@ -117,8 +117,8 @@ sg13g2_and2_1's widths (first stage 0.64/0.84 um, second 0.74/1.12 um). All PMOS
 one VDDR island with its own ntap; VDDV supplies no device. A Metal2 strap in the right
 keep-out column joins the two VSS rails inside the cell, through a Via1 at each end onto a
 Metal1 tab that rises from each rail. The upper pair's NMOS sources then reach the VSS pin
-through 31 ohm of the cell's metal (the extracted resistor network) and not through the
-substrate. Like the VDDR stripe, the strap ends M2.b short of a pad as tall as the rail, so
+through the cell's metal and not through the substrate (tests/test_views.py traces both
+rails to one net). Like the VDDR stripe, the strap ends M2.b short of a pad as tall as the rail, so
 it never meets the Metal2 of a cell in the double row above or below.
 
 | figure | tt | ss | limit |
