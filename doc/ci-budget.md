@@ -62,7 +62,11 @@ empty HOME and timed as one whole process, passed in 4,174 s (69.6 minutes). Its
 setup 26 s, pytest 330 s, oracle 126 s, upset 143 s, rules-probe 26 s, place 51 s, cells
 3 s, lib 605 s, compare 35 s, block 245 s, signoff 2,585 s. Inside signoff, spec took
 1,464 s beside arcs 1,473 s, and faults 1,110 s after them. The switch's new tests (its
-rails with the upper one tied, twelve short runs) add about 30 s of one core to pytest. The
+rails with the upper one tied, twelve short runs) add about 30 s of one core to pytest. A
+second run the same way, of commit "datasheet: the switch's strap paragraph states no
+resistance that no committed run computes" (112fb30), passed in about 4,500 s (75 minutes,
+from its start and the log's last write): pytest 368 s, oracle 143 s, upset 143 s, lib
+719 s, block 222 s, signoff 2,734 s (spec 1,484 s beside arcs 902 s, faults 1,248 s). The
 run is a listed miss (signoff/pending, case:ci_over_an_hour) until a run ends within the
 hour.
 
